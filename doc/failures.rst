@@ -127,3 +127,13 @@ Whole channel stops at the first hits (open)
    channel rows stay open. The quiet bench, which has no hit, runs through at tt, but stops the same way
    at ff (2.64 us, while the other counter shifts), and at ss its operating point fails now that no shunt
    is left on the nodes.
+
+   A breakpoint comb was tried next: a source loading nothing, with a corner every 0.5 ns from 4 to 40 ns
+   after each VCAL edge and through pulse 64's own decay, and two shifted words in place of eight. On a
+   1.8 us cut at tt it carried the run through the first HIT edges (HIT rose 20 ns after the VCAL falling
+   edge, 5341 time points); the same cut with a corner every 1 ns stopped at 1.520 us, and with one every
+   2 ns ran through, so a passing cut proves little. The full frame with the 0.5 ns comb, run by
+   ``signoff sim ... channel`` at tt, ss and ff, and at tt with a 0.25 ns comb and a 2.5 ns largest step,
+   had not finished after the bench's 30 minutes at any of the four, so it gave no count and the deck was
+   not changed. Each corner of the comb costs four to five time points, so the comb has to be shorter
+   (windows placed from the HIT delays of the calibration run) before the frame fits its budget.
