@@ -9,23 +9,24 @@ kaipixelcounter channel: 64 injected pulses of 1656 e- at 2 MHz, read back throu
 .param vthr=0.7
 .param ikrum_a=3n
 
-* one 15-bit word at 50 MHz on CLK and SIN, repeated every 4062.5 ns, both at 0 V between words
+* one 15-bit word at 50 MHz on CLK and SIN, both at 0 V before and after it
 .subckt wordburst clk_p clk_n sin_p sin_n td=0 v=1.2
 vclk clk_p clk_n pwl(0 0 10n 0 10.2n {v} 20n {v} 20.2n 0 30n 0 30.2n {v} 40n {v} 40.2n 0 50n 0 50.2n {v} 60n
 + {v} 60.2n 0 70n 0 70.2n {v} 80n {v} 80.2n 0 90n 0 90.2n {v} 100n {v} 100.2n 0 110n 0 110.2n {v} 120n {v}
 + 120.2n 0 130n 0 130.2n {v} 140n {v} 140.2n 0 150n 0 150.2n {v} 160n {v} 160.2n 0 170n 0 170.2n {v} 180n {v}
 + 180.2n 0 190n 0 190.2n {v} 200n {v} 200.2n 0 210n 0 210.2n {v} 220n {v} 220.2n 0 230n 0 230.2n {v} 240n {v}
 + 240.2n 0 250n 0 250.2n {v} 260n {v} 260.2n 0 270n 0 270.2n {v} 280n {v} 280.2n 0 290n 0 290.2n {v} 300n {v}
-+ 300.2n 0 4062.5n 0) r=0 td={td}
++ 300.2n 0) td={td}
 vsin sin_p sin_n pwl(0 0 0.2n {v} 20n {v} 20.2n 0 40n 0 40.2n {v} 60n {v} 60.2n {v} 80n {v} 80.2n 0 100n 0
 + 100.2n 0 120n 0 120.2n {v} 140n {v} 140.2n {v} 160n {v} 160.2n {v} 180n {v} 180.2n 0 200n 0 200.2n 0 220n 0
-+ 220.2n 0 240n 0 240.2n {v} 260n {v} 260.2n 0 280n 0 280.2n {v} 300n {v} 300.2n 0 4062.5n 0) r=0 td={td}
++ 220.2n 0 240n 0 240.2n {v} 260n {v} 260.2n 0 280n 0 280.2n {v} 300n {v} 300.2n 0) td={td}
 .ends wordburst
 
 * VCAL: 64 pulses of 132.5 mV for 250 ns from 1 us, 1 ns edges through 50 Ohm
-* The second source cancels the first from the 65th period on.
+* Each falling edge injects 1656 e-. The second source holds VCAL high from the 65th rising edge on, so
+* pulse 64's HIT falls at that edge, as every other pulse's does, and not by the reset's slow decay.
 vcal1 vcal_a 0 pulse(0 0.1325 1u 1n 1n 249n 500n)
-vcal2 vcal_a vcal_src pulse(0 0.1325 33u 1n 1n 249n 500n)
+vcal2 vcal_a vcal_src pulse(0 -0.1325 33.25u 1n 1n 249n 500n)
 rvcal vcal_src vcal 50
 
 * TEST: high, one toggle while VCAL rests after pulse 33
@@ -33,16 +34,14 @@ vtest1 test_a 0 {vddd}
 vtest2 test_a test_src pulse(0 {vddd} 17.33u 0.2n 0.2n 80n 1)
 rtest test_src test 100
 
-* CLK and SIN: the other counter shifts one word every eighth pulse period
-* The 4062.5 ns repeat slides the word 62.5 ns against the pulse each time, so 8 words cover the whole
-* 500 ns period. Each 50 MHz clock costs about 6 s of CPU on the kit's cells, so a word on every period
-* is left out. The second burst cancels the first from the 9th word on, then 15 clocks read the
-* counting counter.
-xword1 clk_a 0 sin_a 0 wordburst td=1.04u v={vddd}
-xword2 clk_a clk_b sin_a sin_src wordburst td=33.54u v={vddd}
-vread clk_src clk_b pulse(0 {vddd} 33.7u 0.2n 0.2n 9.8n 20n 15)
+* CLK and SIN: the other counter shifts one word while this one counts, then 15 clocks read the
+* counting counter. The word spans pulse 1's HIT rising edge and its falling edge at the next VCAL rise.
+* A 50 MHz clock cycle costs about 240 time points here (8 to 13 s of CPU), mostly the ring of the 1 nH
+* bonds against the on-chip decoupling, so the frame holds one word and not one on every pulse.
+xword1 clk_a 0 sin_a 0 wordburst td=1.23u v={vddd}
+vread clk_src clk_a pulse(0 {vddd} 33.7u 0.2n 0.2n 9.8n 20n 15)
 rclk clk_src clk 100
-rsin sin_src sin 100
+rsin sin_a sin 100
 
 * SEL rises with CLK low after the frame
 vsel sel_src 0 pulse(0 {vddd} 33.6u 0.2n 0.2n 1 2)
@@ -51,6 +50,19 @@ rsel sel_src sel 100
 * RST_N released before the frame
 vrst rst_src 0 pulse(0 {vddd} 50n 0.2n 0.2n 1 2)
 rrst rst_src rst_n 100
+
+* Step control over the HIT edges. In whole frames of this deck's variants at tt, ss and ff
+* (doc/failures.rst), HIT rose 17.5 to 23.2 ns after each VCAL falling edge and fell 18.5 to 26.2 ns
+* after each rising one. A time step of a few ns that lands on a HIT edge never converges again: ngspice retries
+* from the failed iterate, and the kit's OSDI MOS models have no predictor (doc/failures.rst). The
+* corners of this source, every 0.5 ns from 16.5 to 28.5 ns after each rising VCAL edge and from 15 to
+* 26 ns after each falling one, are breakpoints, where ngspice shortens the step and drops the order. It
+* loads nothing but 1 GOhm and is no part of the channel.
+vstep step 0 pwl(0 0 16.5n 0 17n 1 17.5n 0 18n 1 18.5n 0 19n 1 19.5n 0 20n 1 20.5n 0 21n 1 21.5n 0 22n 1
++ 22.5n 0 23n 1 23.5n 0 24n 1 24.5n 0 25n 1 25.5n 0 26n 1 26.5n 0 27n 1 27.5n 0 28n 1 28.5n 0 29n 0
++ 265n 0 265.5n 1 266n 0 266.5n 1 267n 0 267.5n 1 268n 0 268.5n 1 269n 0 269.5n 1 270n 0 270.5n 1 271n 0
++ 271.5n 1 272n 0 272.5n 1 273n 0 273.5n 1 274n 0 274.5n 1 275n 0 275.5n 1 276n 0 276.5n 0 500n 0) r=0 td=1u
+rstep step 0 1g
 
 .options method=gear reltol=1e-3 itl1=5000
 .control
@@ -73,8 +85,8 @@ alterparam qcal=0
 alterparam vthr=$vth_value
 reset
 
-* frame
-tran 5n 34.05u
+* frame, 10 ns largest step outside the windows of vstep
+tran 10n 34.05u
 meas tran ib0 find v(ibias) at=0
 meas tran ib1 find v(ibias) at=1u
 meas tran ik0 find v(ikrum) at=0

@@ -63,8 +63,10 @@ every figure is from the schematic.
      - Linear range of 150 mV each side of VBL, VBL = 0.6 V, the VCAL waveform stated.
      - ``count_64`` at every corner; ``channel`` prints OUT minimum and maximum and the peaks of pulses 2 to
        64 against pulse 1
-     - Open: the channel bench gives no count yet, because its transient stops at the first hits
-       (doc/failures.rst). Before the stop OUT stays between 0.459 and 0.760 V at tt.
+     - Met: 64 of 64 at tt, ss and ff (``signoff sim ... channel`` at each corner, 18:52 UTC). OUT stays
+       between 0.460 and 0.761 V at tt, 0.456 and 0.754 V at ss, 0.491 and 0.777 V at ff; the peaks of
+       pulses 2 to 64 lie 6.7 to 7.6 mV below pulse 1's at tt (0.7538 to 0.7547 against 0.7614 V), 7.5 to
+       9.0 mV at ss and 12.3 to 13.7 mV at ff.
    * - 6
      - A SEL swap while HIT is high gives the counter that takes over a rising clock edge, so it counts a hit
        that the other counter already counted.
@@ -78,8 +80,8 @@ every figure is from the schematic.
      - Blocks the count and quiet rows for a tester that toggles TEST in a frame
      - VCAL rests at 0 V and TEST changes only while it rests.
      - ``channel`` toggles TEST once inside the frame and still expects 64
-     - Open: the channel bench gives no count yet, because its transient stops at the first hits
-       (doc/failures.rst). The toggle is in the deck.
+     - Met at tt, ss and ff: the channel bench toggles TEST at 17.33 us, while VCAL rests after pulse 33,
+       and reads 64 (same runs as finding 5).
    * - 8
      - Counting while the other counter shifts was never simulated, and a slow trailing edge sits near VTH
        long enough for a readout edge to fire HIT twice. The quiet row had no positive control, since a
@@ -89,9 +91,10 @@ every figure is from the schematic.
        the pulse train. The quiet bench preloads a nonzero word, reads it back, and checks the shifted
        pattern on SOUT.
      - ``count_64`` and ``no_false_hits`` at every corner
-     - Hysteresis 10.8 to 14.2 mV (discriminator test, tt, ss, ff). The channel bench shifts a word in
-       every fourth pulse period, 16 words sliding 31.25 ns a time across the period, because a word on
-       every period costs about 40 min of CPU. The quiet bench reads its preload back unchanged (0 counts) with no SOUT pattern error at tt.
+     - Hysteresis 10.8 to 14.2 mV (discriminator test, tt, ss, ff). The channel bench shifts one word
+       across pulse 1's HIT rising and falling edges and counts 64 at tt, ss and ff; a word on every period
+       would cost hours of CPU (about 240 time points a clock cycle). The quiet bench reads its preload back
+       unchanged (0 counts) with no SOUT pattern error at tt.
    * - 9
      - The threshold was set from 450/1656 of the 1656 e- peak, but the gain at 450 e- is 6% lower and a
        fixed VCAL step injects 1506 to 1809 e- at the cap corners, so the quiet row ran at 409 to 492 e-.
@@ -108,8 +111,9 @@ every figure is from the schematic.
      - CI time printed by ``.ci/run``; the operating-point check in the channel and quiet post-processing
      - The operating-point check runs in both decks and passed at tt (0 mV on both pins). The quiet bench
        took 14 min at tt against the planned 10 min, with a clock cycle at about 6 s of CPU, so it shifts
-       four words and the channel bench eight, not one a period. The channel bench does not reach its end
-       yet. ``.ci/run`` prints its own run time.
+       four words and the channel bench one. The channel bench took 37, 39 and 25 min at tt, ss and ff
+       against the planned 15 min (``signoff sim``, four runs at once; doc/failures.rst). ``.ci/run``
+       prints its own run time.
    * - 11
      - The noise budget under-counted the reset's shot noise and the load's noise, 46 to 48 e- at tt and up
        to 62 e- worst.

@@ -114,7 +114,7 @@ Time step too small at the bond nodes
    inductor now has 1 kOhm across it (a corner of 160 GHz), and the start-up deck uses backward Euler,
    with which all twelve crossings run through.
 
-Whole channel stops at the first hits (open)
+Whole channel stops at the first hits
    The whole-channel transient stops with a time step too small within 20 ns of a HIT edge that the
    discriminator makes (1.27, 1.52 or 1.77 us into the frame at tt), so the channel bench gives no count
    yet. The report names a supply bond node, but the stop stays with the bonds replaced by plain
@@ -137,3 +137,45 @@ Whole channel stops at the first hits (open)
    had not finished after the bench's 30 minutes at any of the four, so it gave no count and the deck was
    not changed. Each corner of the comb costs four to five time points, so the comb has to be shorter
    (windows placed from the HIT delays of the calibration run) before the frame fits its budget.
+
+   The windows were then placed from measured HIT delays. Cuts of 1.8 us with the wide comb at tt, ss
+   and ff (300 to 316 s of CPU each) put HIT 17.0 to 19.8 ns after a VCAL falling edge and 20.5 to
+   24.6 ns after a rising one. Pulse 64's HIT, which fell by the reset's own decay, now falls at a 65th
+   VCAL rising edge like every other pulse's, and VCAL stays high after it, so no HIT edge is left
+   outside a window. Whole frames were run by ngspice alone, one thread each, on the deck's text with the
+   variant in the first column (these runs are not committed); CPU is user time:
+
+   =====================================================  ================  ============  ============
+   variant                                                tt                ss            ff
+   =====================================================  ================  ============  ============
+   comb 14 to 28 ns after every edge, 5 ns step, 2 words  64 in 1833 s      64 in 1775 s  64 in 1937 s
+   the same from 10 to 32 ns                              64 in 2014 s
+   the same tightened: 0.25 ns comb, 2.5 ns step          64 in 2161 s
+   1 pF driven by a 750 MHz sine inside 14 to 28 ns       64 in 1684 s
+   the same at 500 MHz                                    stops at 3.27 us
+   comb 14 to 28 ns with trtol 20                         stops at 4.99 us
+   16.5 to 27.5 ns after rising, 15 to 26 after falling   64 in 1475 s      64 in 1475 s  64 in 1658 s
+   the same with a 10 ns largest step                     64 in 1436 s
+   the same with one word at 1.23 us                      64 in 1945 s      64 in 1986 s  64 in 1299 s
+   the same tightened: 0.25 ns comb, 5 ns step            64 in 2375 s
+   =====================================================  ================  ============  ============
+
+   The sine variant makes the step small by truncation error instead of breakpoints; at 500 MHz its
+   steps of about 0.3 ns were too long, and it ran out on a HIT rising edge. trtol 20 cut the time points
+   of a 1.4 us cut by 37% and its CPU by 18%, but the frame stopped on a CLK edge. KLU did not finish
+   the 1.4 us cut in ten minutes, against 279 s with the default solver, and was stopped. In the frames,
+   about half of the 36,000 to 46,000 time points lie in the windows, where the circuit's own response
+   to a HIT edge (the hit pulse, the counter's flops and the ring of the bonds) takes 20 to 29 points a
+   ns against 9 a ns for the comb alone. A 50 MHz clock cycle takes about 240 points. The CPU per point
+   ranged from 34 to 54 ms between runs of near-identical decks on this machine, so a CPU figure here
+   carries about 30%. In the one-word frame at ff, pulse 1's HIT fell 26.2 ns after its VCAL edge, inside
+   the word, so the window after a rising edge was taken on to 28.5 ns.
+
+   Fix: ``benches/channel.sp`` now holds those windows (0.5 ns comb, 16.5 to 28.5 ns after each rising
+   VCAL edge and 15 to 26 ns after each falling one), a 10 ns largest step, one shifted word spanning
+   pulse 1's HIT rising and falling edges, and the 65th rising edge. Run by
+   ``signoff sim signoff/kaipixelcounter.toml channel`` on that deck, four runs at once, the channel
+   counted 64 of 64 at tt (2226 s of CPU, 37 min), ss (2318 s, 39 min) and ff (1501 s, 25 min). The
+   same deck tightened (a 0.25 ns comb and a 5 ns largest step) also counted 64 at tt (2684 s, 45 min,
+   run alongside those three). The frame misses the plan's 15 min at every corner, and the bench's
+   time-out is now 60 min.

@@ -30,7 +30,9 @@ Figures are from the schematic, over the corners tt (1.20 V, 27 C), ss (1.08 V, 
 70 C), each also at 0 and 70 C and at 1.08 and 1.32 V where the row asks for it. They come from the
 `signoff run signoff/kaipixelcounter.toml` of 2026-12-22 02:10 UTC on commit 59a8220, except the trim
 figures, which come from `signoff sim signoff/kaipixelcounter.toml trim --corner ss --samples 30` of
-02:40 UTC on the bench as committed now.
+02:40 UTC on the bench as committed now, and the counts of the whole channel, which come from
+`signoff sim signoff/kaipixelcounter.toml channel --corner tt` (and `ss`, `ff`) of 18:52 UTC on the
+deck as committed now.
 
 | row | limit | result | state |
 |---|---|---|---|
@@ -41,7 +43,7 @@ figures, which come from `signoff sim signoff/kaipixelcounter.toml trim --corner
 | amplifier phase margin | at least 60 deg | 76.5 to 89.7 deg | met |
 | booster phase margin | at least 60 deg | 75.7 to 77.1 deg | met |
 | start-up to 2 mV | at most 1000 us | 40 to 62 us | met |
-| 64 counts after 64 pulses, tt and every corner | exactly 64 | no count: the transient stops at the first hits | open |
+| 64 counts after 64 pulses, tt and every corner | exactly 64 | 64 at tt, ss and ff | met |
 | no false hits while shifting | 0 counts | 0 at tt; no value at ss and ff | open |
 | analog power at tt | at most 20 uW | 16.2 uW | met |
 | threshold dispersion after trim | at most 35 e- rms | 7.7 e- at ss over 28 of 30 samples | open |
@@ -51,10 +53,11 @@ figures, which come from `signoff sim signoff/kaipixelcounter.toml trim --corner
 | model agreement, logic bench, flow | | not built yet | open |
 
 The ENC is referred to the charge gain at 450 e-, the threshold, which is what an S-curve there measures.
-Referred to the 1656 e- gain, the worst crossing read 81.1 e- in the first runs of the amplifier. The whole-channel transient stops with a
-time step too small within 20 ns of the first HIT edges that the discriminator drives into the logic, so
-`make typ` does not print a count yet. `doc/failures.rst` gives what was tried, and `signoff/pending`
-lists every open row with its reason.
+Referred to the 1656 e- gain, the worst crossing read 81.1 e- in the first runs of the amplifier. The
+whole-channel frame needs short time steps wherever HIT can switch, so the channel deck carries a
+source of breakpoints that loads nothing, with a corner every 0.5 ns in windows 15 to 28.5 ns after each
+VCAL edge. With it the frame takes 25 to 39 min at a corner against the plan's 15 min (`doc/failures.rst`
+gives every variant tried). `signoff/pending` lists every open row with its reason.
 
 ## Using it
 
