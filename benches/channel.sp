@@ -51,13 +51,13 @@ rsel sel_src sel 100
 vrst rst_src 0 pulse(0 {vddd} 50n 0.2n 0.2n 1 2)
 rrst rst_src rst_n 100
 
-* Step control over the HIT edges. In whole frames of this deck's variants at tt, ss and ff
-* (doc/failures.rst), HIT rose 17.5 to 23.2 ns after each VCAL falling edge and fell 18.5 to 26.2 ns
-* after each rising one. A time step of a few ns that lands on a HIT edge never converges again: ngspice retries
-* from the failed iterate, and the kit's OSDI MOS models have no predictor (doc/failures.rst). The
-* corners of this source, every 0.5 ns from 16.5 to 28.5 ns after each rising VCAL edge and from 15 to
-* 26 ns after each falling one, are breakpoints, where ngspice shortens the step and drops the order. It
-* loads nothing but 1 GOhm and is no part of the channel.
+* Step control over the HIT edges. In whole frames of this deck's variants at tt, ss and ff, HIT rose
+* 17.5 to 23.2 ns after each VCAL falling edge and fell 18.5 to 26.2 ns after each rising one. A time
+* step of a few ns that lands on a HIT edge never converges again: ngspice retries from the failed
+* iterate, and the kit's OSDI MOS models have no predictor (doc/failures.rst). The corners of this
+* source, every 0.5 ns from 16.5 to 28.5 ns after each rising VCAL edge and from 15 to 26 ns after each
+* falling one, are breakpoints, where ngspice shortens the step and drops the order. It loads nothing but
+* 1 GOhm and is no part of the channel.
 vstep step 0 pwl(0 0 16.5n 0 17n 1 17.5n 0 18n 1 18.5n 0 19n 1 19.5n 0 20n 1 20.5n 0 21n 1 21.5n 0 22n 1
 + 22.5n 0 23n 1 23.5n 0 24n 1 24.5n 0 25n 1 25.5n 0 26n 1 26.5n 0 27n 1 27.5n 0 28n 1 28.5n 0 29n 0
 + 265n 0 265.5n 1 266n 0 266.5n 1 267n 0 267.5n 1 268n 0 268.5n 1 269n 0 269.5n 1 270n 0 270.5n 1 271n 0
