@@ -12,6 +12,7 @@ rpvdda supply vdda_bond 1k
 rpgnd vss gnd_bond 1k
 
 .include $ROOT/benches/core_sources.inc
+.include $ROOT/cells/core.sp
 
 * sensor, test inputs at rest, trim code 16
 csensor in 0 50f
@@ -26,16 +27,12 @@ rtrimlow trim_low_source trim_low 100
 vtrimhigh trim_high_source 0 {vddd}
 rtrimhigh trim_high_source trim_high 100
 
-* core as in core.sp, with both loops opened at a probe
+* core with both loops opened at a probe
 * Each probe is a series source from the driving node into the driven one and a current source into the
 * driven node. The loop gain is T = -(i2 + v1)/(1 + i2 + v1), with v1 the driven node in the voltage run
 * and i2 the probe current toward the driven node in the current run.
 xbias ibias nbias pbias pload pcas vdda vss bias
-xamp in gate out boost cascode pload pcas vdda vss csa
-xreset in out vbl ikrum vdda vss krummenacher
-xinject in vcal test test_n vss injection
-cwire_in in vss 2f
-cwire_out out vss 3f
+xcore in gate out boost cascode vcal test test_n vbl ikrum pload pcas vdda vss core
 vcsa gate in dc 0 ac 0
 icsa 0 gate dc 0 ac 0
 vboost cascode boost dc 0 ac 0

@@ -1,7 +1,8 @@
 * core: amplifier, reset and injection, the block drawn in layout
-.subckt core in out vcal test test_n vbl ikrum pload pcas vdda vss
-* gate and cascode are split out of the csa only so that the stability testbench can break both loops
-xamp in in out boost boost pload pcas vdda vss csa
+.subckt core in gate out boost cascode vcal test test_n vbl ikrum pload pcas vdda vss
+* The level above joins gate to in and cascode to boost, so that the stability testbench can break both
+* loops on the drawn core too.
+xamp in gate out boost cascode pload pcas vdda vss csa
 xreset in out vbl ikrum vdda vss krummenacher
 xinject in vcal test test_n vss injection
 

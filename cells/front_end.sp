@@ -1,7 +1,7 @@
 * front_end: bias, amplifier core, discriminator and trim DAC
 .subckt front_end in vcal vth vbl ibias ikrum test test_n trim0 trim1 trim2 trim3 trim4 hit vdda vss
 xbias ibias nbias pbias pload pcas vdda vss bias
-xcore in out vcal test test_n vbl ikrum pload pcas vdda vss core
+xcore in in out boost boost vcal test test_n vbl ikrum pload pcas vdda vss core
 xdisc out vth trim trimref hit nbias vdda vss discriminator
 xdac trim0 trim1 trim2 trim3 trim4 trim trimref nbias vdda vss trim_dac
 
