@@ -37,11 +37,18 @@ rtrimhigh trim_high_source trim_high 100
 
 
 * The 1 pS shunt on every node gives the floating capacitor midpoints a defined DC level, without
-* which the operating point fails at some ss crossings. It adds under 1.5 pA anywhere.
-.options method=gear reltol=1e-4 itl1=5000 rshunt=1e12
+* which the operating point fails at some ss crossings. It adds under 1.5 pA anywhere. With the
+* thick-oxide slow mirror, gmin stepping at ss, 1.08 V and 0 C needs more than the default 100 Newton
+* steps a stage (itl2), or the transient fallback leaves OUT near ground.
+.options method=gear reltol=1e-4 itl1=5000 itl2=1000 rshunt=1e12
 
 .control
 set num_threads=1
+
+* operating point, which must be a DC solution with OUT at VBL
+op
+let out_op = v(out)
+set out_op_value = "$&out_op"
 
 * output noise, 10 kHz to 1 GHz
 * This is an estimate from .noise, because the transistors are silent in the transient.
@@ -54,7 +61,7 @@ set noise_rms = "$&vnoise"
 * largest contributors, listed as text
 print all > noise_totals.txt
 echo
-shell grep -e "nsg13_lv_.mos [=]" -e "nr1 [=]" noise_totals.txt | grep onoise | sort -k 3 -g -r | head -8 | sed -e "s/^onoise_total_n./contributor /" -e "s/ [=] / /" -e "s/$/ V rms/"
+shell grep -e "nsg13_[lh]v_.mos [=]" -e "nr1 [=]" noise_totals.txt | grep onoise | sort -k 3 -g -r | head -8 | sed -e "s/^onoise_total_n./contributor /" -e "s/ [=] / /" -e "s/$/ V rms/"
 
 * charge gain at the threshold charge
 * Noise is a small-signal figure, so it is divided by the gain near threshold. At 1656 e- the peak
@@ -66,8 +73,9 @@ meas tran top max v(out) from=1u to=1.8u
 let gain = (top - base)/450
 let gain_uv = gain*1e6
 let enc = $noise_rms/gain
+let out_dc = $out_op_value
 echo "gain_450_uv_per_e = $&gain_uv"
-if abs(base - 0.6) < 0.05 and gain > 10e-6
+if abs(base - 0.6) < 0.05 and abs(out_dc - 0.6) < 0.01 and gain > 10e-6
   echo "enc_e = $&enc"
 else
   echo "operating point or gain out of range"

@@ -13,9 +13,10 @@ rpgnd vss gnd_bond 1k
 
 .include $ROOT/benches/core_sources.inc
 
-* sensor and its 1656 e- pulse (265.3 aC in 5 ns)
+* sensor, its 1656 e- pulse (265.3 aC in 5 ns) and a 450 e- pulse (72.1 aC) for the linearity
 csensor in 0 50f
 isensor in 0 pulse(0 53.06n 1u 0.5n 0.5n 4.5n 1)
+isensor450 in 0 pulse(0 14.42n 4.5u 0.5n 0.5n 4.5n 1)
 
 * test pulse: TEST high from 2 us to 4 us, VCAL at 132.5 mV from 2.5 us to 2.75 us
 vtest test_source 0 pulse(0 {vddd} 2u 0.2n 0.2n 2u 1)
@@ -40,9 +41,11 @@ xmeter meter vcal test test_n vss injection
 vmeter meter 0 0.3
 
 * The 1 pS shunt on every node gives the floating capacitor midpoints a defined DC level, without
-* which the operating point fails at some ss crossings. It adds under 1.5 pA anywhere.
-.options method=gear reltol=1e-4 itl1=5000 rshunt=1e12
-.tran 0.5n 4u 0 2n
+* which the operating point fails at some ss crossings. It adds under 1.5 pA anywhere. With the
+* thick-oxide slow mirror, gmin stepping at ss, 1.08 V and 0 C needs more than the default 100 Newton
+* steps a stage (itl2), or the transient fallback leaves OUT near ground.
+.options method=gear reltol=1e-4 itl1=5000 itl2=1000 rshunt=1e12
+.tran 0.5n 5.5u 0 2n
 
 .control
 set num_threads=1
@@ -72,6 +75,10 @@ let reset_vsd = v(xcore.xreset.tail) - v(in)
 meas tran tail_low min tail_vsd from=1u to=3.2u
 meas tran reset_low min reset_vsd from=1u to=3.2u
 
+* gain at 450 e- against the gain at 1656 e-
+meas tran base450 avg v(out) from=4.3u to=4.49u
+meas tran top450 max v(out) from=4.5u to=5.3u
+
 * injected charge of the falling VCAL edge
 meas tran qinj integ i(vmeter) from=2.74u to=2.9u
 
@@ -81,7 +88,13 @@ if t10 > 0 and t90 > 0 and tfall > 0 and abs(base - 0.6) < 0.05
   let rise = (t90 - t10)*1e9
   let under = (base - bottom)*1e3
   let inj = abs(qinj)/1.602177e-19
+  let gain450 = (top450 - base450)/450*1e6
+  let ratio = gain/gain450
+  let offset = 1000*(base - 0.6)
   echo "baseline_v = $&base"
+  echo "baseline_offset_mv = $&offset"
+  echo "gain_450_uv_per_e = $&gain450"
+  echo "gain_ratio = $&ratio"
   echo "gain_uv_per_e = $&gain"
   echo "width_ns = $&width"
   echo "rise_ns = $&rise"

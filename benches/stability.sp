@@ -45,7 +45,7 @@ chit hit vss 5f ; logic input and wiring, estimate
 
 * The 1 pS shunt on every node gives the floating capacitor midpoints a defined DC level, without
 * which the operating point fails at some ss crossings. It adds under 1.5 pA anywhere.
-.options method=gear reltol=1e-4 itl1=5000 rshunt=1e12
+.options method=gear reltol=1e-4 itl1=5000 itl2=1000 rshunt=1e12
 
 .control
 set num_threads=1
