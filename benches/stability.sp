@@ -31,7 +31,7 @@ rtrimhigh trim_high_source trim_high 100
 * Each probe is a series source from the driving node into the driven one and a current source into the
 * driven node. The loop gain is T = -(i2 + v1)/(1 + i2 + v1), with v1 the driven node in the voltage run
 * and i2 the probe current toward the driven node in the current run.
-xbias ibias nbias pbias pload pcas vdda vss bias
+xbias ibias pload pcas vdda vss bias
 xcore in gate out boost cascode vcal test test_n vbl ikrum pload pcas vdda vss core
 vcsa gate in dc 0 ac 0
 icsa 0 gate dc 0 ac 0
@@ -39,8 +39,8 @@ vboost cascode boost dc 0 ac 0
 iboost 0 cascode dc 0 ac 0
 
 * loads on OUT
-xdisc out vth trim trimref hit nbias vdda vss discriminator
-xdac trim_low trim_low trim_low trim_low trim_high trim trimref nbias vdda vss trim_dac
+xdisc out vth trim trimref hit ibias vdda vss discriminator
+xdac trim_low trim_low trim_low trim_low trim_high trim trimref ibias vdda vss trim_dac
 chit hit vss 5f ; logic input and wiring, estimate
 
 * The 1 pS shunt on every node gives the floating capacitor midpoints a defined DC level, without

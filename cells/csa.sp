@@ -14,7 +14,7 @@ xshsrc shift pload vdda vdda sg13_lv_pmos w=0.5u l=4.6u ad=1.45e-13 as=1.45e-13 
 xshift vss x shift shift sg13_lv_pmos w=2u l=0.5u ad=5.8e-13 as=5.8e-13 pd=4.58e-6 ps=4.58e-6 ; own well, small Vsg
 
 * booster, gain stage
-* The sources are copies of the load reference rather than pbias units: at the same current their gm is
+* The sources are copies of the load reference rather than short PMOS units: at the same current their gm is
 * four times lower, and their noise reaches IN through X and the input device's Cgd.
 xbsrc boost pload vdda vdda sg13_lv_pmos w=1u l=4.6u ad=2.9e-13 as=2.9e-13 pd=2.58e-6 ps=2.58e-6 ; two load-reference copies, 500 nA at low gm/Id
 xboost boost shift vss vss sg13_lv_nmos w=0.3u l=10u ad=8.7e-14 as=8.7e-14 pd=1.18e-6 ps=1.18e-6 ; narrow and long, sets X

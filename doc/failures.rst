@@ -45,6 +45,40 @@ Timestep too small in the start-up deck
    The 10 us supply ramp ended in a corner that rang the 1 nH bond. The ramp ends are rounded, and the
    settling time is counted from the supply's 90% point.
 
+Thin-oxide slow mirror under 4 kT/q when hot
+   Even at a W/L of 0.015 the slow mirror's diode sat at a Vgs of 27 mV at ff and 70 C (a DC operating
+   point of the pulse deck), because the thin-oxide NMOS leaks nearly 1.5 nA at that corner. The copy
+   then ran high and the baseline stood 22.7 mV above VBL, while it stayed within 3 mV at every other
+   corner and temperature. Fix: the diode and its copy are sg13_hv_nmos, 2/4 um, at a Vgs of 0.30 to
+   0.52 V. The baseline now lies 0.35 to 2.4 mV below VBL over tt, ss and ff at 0 and 70 C and at 1.08
+   and 1.32 V (``signoff sim signoff/kaipixelcounter.toml pulse`` at each corner), held by the project
+   row ``baseline_offset`` (within 5 mV). The pulse width at ff, 70 C and 1.08 V fell from 342 to 248 ns
+   and the worst ENC from 71.1 to 67.4 e-, since the mirror's output device now runs at a lower gm/Id.
+   Of the sizes tried (1/2, 2/1, 0.3/1, 0.3/5, 0.3/10, 1/4 and 2/4 um), 2/4 um gave the smallest offset
+   and the most area against mismatch.
+
+Noise taken at a transient operating point
+   With the thick-oxide mirror the noise deck read 2.4 e- at ss, 1.08 V and 0 C. Gmin and source
+   stepping failed, the transient fallback ended with OUT at 14 mV, and .noise linearised the amplifier
+   there. The deck's baseline check looked only at its later transient, which found a proper state.
+   Fix: ``itl2=1000`` in the amplifier decks, which carried gmin stepping to a DC solution at all twelve
+   crossings of tt, ss and ff (``noopiter`` and a nodeset on the slow node did too), and the noise deck
+   now runs an operating point first and prints no ENC unless OUT sits within 10 mV of VBL there.
+
+Output range at 1.08 V
+   The pulse deck now prints the gain at 1656 e- over the gain at 450 e-. With the baseline repaired it
+   reads 0.925 to 0.959 at 1.08 V and 0.972 to 0.988 at 1.32 V (``signoff sim ... pulse`` at tt, ss
+   and ff). At ff, 70 C and 1.08 V the PMOS cascode's source-drain voltage falls from 0.21 V at rest to
+   0.10 V at OUT = 0.72 V, while the load keeps 0.26 V. Three changes were tried, pulse deck at every
+   corner, worst ratio at 1.08 V: a stronger cascode reference diode (1/8 um for 0.3/8) gave 0.962, but
+   only because the load left saturation and the gain fell from 77 to 66 uV/e-; the cascode at twice the
+   width gave 0.961 with the gain down to 59 uV/e- for the same reason; the load, its reference diode and
+   the booster's copies at twice the width (same currents) with the cascode at twice the width and the
+   reference at 0.3/8 or 0.2/8 um gave 0.956 and 0.949 with gains of 64 to 77 uV/e-. In every variant the
+   1656 e- peak stayed within 0.715 to 0.73 V at 1.08 V, so none bought range, and the design is left as
+   it was. The item stays open in ``signoff/pending`` with the best figure of the design as committed.
+
+
 Threshold path
 --------------
 
