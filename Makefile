@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test check clean
+.PHONY: all typ test check crossings clean
 all: logic
 
 include rtl/logic.mk
@@ -17,6 +17,17 @@ test:
 
 check: logic test logic-test
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# each block's shortest bench at the crossings beyond the locked corners, outside CI
+CROSSING_BENCHES := pulse noise stability startup firing sel_swap
+CROSSING_CORNERS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passives
+
+crossings: logic
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== signoff sim crossings/crossings.toml $$bench --corner $$corner"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build

@@ -127,5 +127,7 @@ echo "peak_low_v = $&peak_low"
 echo "peak_high_v = $&peak_high"
 
 wrdata readout.txt v(clk) v(sout)
+rusage time
+rusage tranpoints
 .endc
 .end

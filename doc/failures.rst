@@ -213,3 +213,22 @@ Whole channel stops at the first hits
    same deck tightened (a 0.25 ns comb and a 5 ns largest step) also counted 64 at tt (2684 s, 45 min,
    run alongside those three). The frame misses the plan's 15 min at every corner, and the bench's
    time-out is now 60 min.
+
+Quiet deck without a placed HIT edge
+   The quiet deck now sends one real hit before the shifting, so that the row proves its own hit path. A
+   first cut of the deck with a breakpoint comb written as a pulse train stopped with a time step too
+   small 22.6 ns after the hit at tt and 25.4 ns after it at ff, on HIT's rising edge, inside the
+   comb's window. ngspice sets a breakpoint only at the first corner of a pulse train (a 1 ns train
+   checked alone gave 0.6 ns steps across its later corners), so the comb is a PWL source, as in the
+   channel deck. With the PWL comb and the hit's charge taken back 250 ns later, tt and ff ran through,
+   but at ss HIT fell by the reset's own decay 237 ns after the hit, outside every window, and the run
+   stopped there. The charge is now taken back 150 ns after the hit, and the windows sit 14 to 32 ns
+   after each of the two charges.
+
+Damped decoupling stops the quiet frame
+   With rsil in series with each decoupling MIM (28 Ohm with each 5 pF of VDDD, 21 Ohm with each 5 pF of
+   VDDA, so that the bond's 1.1 GHz ring sees about its characteristic impedance), the quiet deck stopped
+   with a time step too small at 1.26 us, a preload CLK edge, at tt. The undamped network runs through
+   with chip ground within 5.0 mV of bench ground at tt and 8.4 mV at ff while the other counter shifts,
+   and OUT within 3.8 mV of its baseline, which leaves 406 e- of the 450 e- threshold. The damping is
+   not taken.

@@ -13,6 +13,9 @@ from .readout import ReadoutError, read_wrdata, sample_bits, bits_to_words
 # pin voltages at t = 0 against their settled values; more than this means the operating point failed
 OP_LIMIT_MV = 1.0
 
+# VTH in the frame against the calibrated value
+VTH_LIMIT_MV = 1.0
+
 
 def window(columns, start, stop=None):
     """The columns between two times."""
@@ -74,16 +77,32 @@ def quiet_result(columns, preload, pattern, read_after, pattern_clocks):
 
 def op_deltas(log_text):
     """The deck's operating-point figures, each of which must be present."""
-    deltas = {}
-    for name in ("op_ibias_mv", "op_ikrum_mv"):
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, re.MULTILINE)
-        if not found:
-            raise ReadoutError(f"the deck printed no {name}")
-        try:
-            deltas[name] = float(found[-1])
-        except ValueError as error:
-            raise ReadoutError(f"{name} is not a number: {found[-1]}") from error
-    return deltas
+    return {name: logged(log_text, name) for name in ("op_ibias_mv", "op_ikrum_mv")}
+
+
+def logged(log_text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, re.MULTILINE)
+    if not found:
+        raise ReadoutError(f"the deck printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise ReadoutError(f"{name} is not a number: {found[-1]}") from error
+
+
+def run_cost(log_text):
+    """CPU minutes and time points of the whole deck, from ngspice's rusage lines."""
+    seconds = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log_text, re.MULTILINE)
+    points = re.findall(r"^Transient timepoints = (\d+)", log_text, re.MULTILINE)
+    if not seconds or not points:
+        raise ReadoutError("the deck printed no rusage time and tranpoints")
+    return float(seconds[-1]) / 60, int(points[-1])
+
+
+def check_threshold(log_text, limit_mv=VTH_LIMIT_MV):
+    error = logged(log_text, "vth_error_mv")
+    if not abs(error) <= limit_mv:
+        raise ReadoutError(f"vth_error_mv = {error}: VTH in the frame is not the calibrated one")
 
 
 def check_operating_point(log_text, limit_mv=OP_LIMIT_MV):
@@ -106,25 +125,34 @@ def main(argv=None):
     parser.add_argument("--preload", type=span, help="window of the preload clocks, s:s")
     parser.add_argument("--pattern", type=span, help="window of the shifted pattern, s:s")
     parser.add_argument("--pattern-clocks", type=int, default=250)
+    parser.add_argument("--hits", type=int, default=0, help="real hits sent between the preload and the pattern")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 
     try:
         with open(os.path.join(args.folder, "run.log")) as log:
-            check_operating_point(log.read())
+            log_text = log.read()
+        check_operating_point(log_text)
+        cpu_min, points = run_cost(log_text)
+        print(f"cpu_min = {cpu_min:.1f}")
+        print(f"time_points = {points}")
         columns = read_wrdata(os.path.join(args.folder, "readout.txt"))
         if args.bench == "channel":
             print(f"count = {channel_count(columns, args.read_after)}")
         else:
             if args.preload is None or args.pattern is None:
                 parser.error("quiet needs --preload and --pattern")
-            count, errors, preload_count = quiet_result(
+            check_threshold(log_text)
+            added, errors, preload_count = quiet_result(
                 columns, args.preload, args.pattern, args.read_after, args.pattern_clocks)
             print(f"preload_count = {preload_count}")
             print(f"pattern_errors = {errors}")
+            print(f"added = {added}")
             if errors:
                 raise ReadoutError(f"{errors} SOUT bits missed the shifted pattern, so the read-back is not trusted")
-            print(f"count = {count}")
+            if added < args.hits:
+                raise ReadoutError(f"{added} counts where {args.hits} real hits were sent, so the hit path is not proven")
+            print(f"count = {added - args.hits}")
     except (OSError, ReadoutError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1

@@ -99,3 +99,50 @@ def test_main_fails_without_files(tmp_path):
     (tmp_path / "run.log").write_text("op_ibias_mv = 0\nop_ikrum_mv = 0\n")
     (tmp_path / "readout.txt").write_text("0 0 0 0\n1e-9 1.2 1e-9 garbled\n")
     assert post.main(["channel", "--read-after", "0", "--folder", str(tmp_path)]) == 1
+
+
+def test_threshold_check():
+    post.check_threshold("vth_error_mv = -0.02\n")
+    with pytest.raises(ReadoutError):
+        post.check_threshold("vth_error_mv = 12\n")
+    with pytest.raises(ReadoutError):
+        post.check_threshold("vth_v = 0.63\n")
+
+
+def write_quiet(folder, readback, vth_error="0.01"):
+    pattern = [0, 1, 1, 0, 1, 0, 0] * 5
+    columns = quiet_columns(bits_of(1000), pattern, bits_of(readback), [0] * 15 + pattern[:-15])
+    rows = np.column_stack([columns["time"], columns["v(clk)"], columns["time"], columns["v(sin)"],
+                            columns["time"], columns["v(sout)"]])
+    with open(folder / "readout.txt", "w") as text:
+        text.write("time v(clk) time v(sin) time v(sout)\n")
+        np.savetxt(text, rows)
+    (folder / "run.log").write_text(f"op_ibias_mv = 0\nop_ikrum_mv = 0\nvth_error_mv = {vth_error}\n"
+                                    "Total analysis time (seconds) = 612.5\nTransient timepoints = 41200\n")
+
+
+def quiet_main(folder, hits):
+    return post.main(["quiet", "--preload", "0:0.45e-6", "--pattern", "0.5e-6:5.9e-6", "--pattern-clocks", "35",
+                      "--read-after", "5.95e-6", "--hits", str(hits), "--folder", str(folder)])
+
+
+def test_quiet_main_takes_off_the_real_hit(tmp_path, capsys):
+    write_quiet(tmp_path, 1001)
+    assert quiet_main(tmp_path, 1) == 0
+    assert "count = 0" in capsys.readouterr().out
+
+
+def test_quiet_main_fails_when_the_real_hit_is_lost(tmp_path):
+    write_quiet(tmp_path, 1000)
+    assert quiet_main(tmp_path, 1) == 1
+
+
+def test_quiet_main_fails_on_a_moved_threshold(tmp_path):
+    write_quiet(tmp_path, 1001, vth_error="-4.2")
+    assert quiet_main(tmp_path, 1) == 1
+
+
+def test_run_cost():
+    assert post.run_cost("Total analysis time (seconds) = 90\nTransient timepoints = 1200\n") == (1.5, 1200)
+    with pytest.raises(ReadoutError):
+        post.run_cost("Transient timepoints = 1200\n")

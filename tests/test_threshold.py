@@ -1,16 +1,28 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kaipixelcounter.threshold import (
-    ThresholdError, check_monotonic, flip_point, nearest_code, search_code, threshold_e)
+    NeverRises, StartsHigh, ThresholdError, check_monotonic, flip_point, nearest_code, next_probe, ramp_flip,
+    search_code, threshold_e)
 
 
 def downward_sweep(flip, start=0.75, stop=0.45, step=0.25e-3, high=1.2):
     vth = np.arange(start, stop, -step)
     hit = np.where(vth < flip, high, 0.0)
     return vth, hit
+
+
+def ramp_record(flip, lead=0.2e-6, top=0.615, bottom=0.609, rate=1e3, high=1.2):
+    """Fast lead from 20 mV above top, then VTH falls from top to bottom at rate."""
+    stop = lead + (top - bottom) / rate
+    time = np.concatenate([np.linspace(0, lead, 5), np.linspace(lead, stop, 601)[1:]])
+    vth = np.where(time <= lead, top + 0.02 * (1 - time / lead), top - (time - lead) * rate)
+    hit = np.where(vth < flip, high, 0.0)
+    return time, vth, hit, lead
 
 
 # flip point
@@ -33,14 +45,46 @@ def test_flip_point_refuses_an_upward_sweep():
 
 def test_flip_point_refuses_a_sweep_that_starts_high():
     vth, hit = downward_sweep(0.80)
-    with pytest.raises(ThresholdError):
+    with pytest.raises(StartsHigh):
         flip_point(vth, hit, 0.6)
 
 
 def test_flip_point_refuses_a_sweep_without_a_flip():
     vth, hit = downward_sweep(0.30)
-    with pytest.raises(ThresholdError):
+    with pytest.raises(NeverRises):
         flip_point(vth, hit, 0.6)
+
+
+# ramp records
+def test_ramp_flip_inside_the_window():
+    time, vth, hit, lead = ramp_record(0.6123)
+    assert ramp_flip(time, vth, hit, 0.6, lead) == pytest.approx(0.6123, abs=20e-6)
+
+
+def test_ramp_flip_above_the_window_is_reported_as_such():
+    # the flip lies in the fast lead, so HIT is high before the slow ramp starts
+    time, vth, hit, lead = ramp_record(0.625)
+    with pytest.raises(StartsHigh):
+        ramp_flip(time, vth, hit, 0.6, lead)
+
+
+def test_ramp_flip_below_the_window_is_reported_as_such():
+    time, vth, hit, lead = ramp_record(0.600)
+    with pytest.raises(NeverRises):
+        ramp_flip(time, vth, hit, 0.6, lead)
+
+
+def test_ramp_flip_refuses_a_glitch_in_the_lead():
+    time, vth, hit, lead = ramp_record(0.6123)
+    hit[2] = 1.2
+    with pytest.raises(StartsHigh):
+        ramp_flip(time, vth, hit, 0.6, lead)
+
+
+def test_ramp_flip_refuses_records_of_unequal_length():
+    time, vth, hit, lead = ramp_record(0.6123)
+    with pytest.raises(ThresholdError):
+        ramp_flip(time[:-1], vth, hit, 0.6, lead)
 
 
 @pytest.mark.parametrize("vth, hit", [
@@ -100,6 +144,37 @@ def test_search_finds_the_nearest_code(untrimmed, expected):
     assert len(thresholds) <= 8
 
 
+@pytest.mark.parametrize("untrimmed", [300.0, 344.0, 450.0, 505.0, 560.0, 620.0])
+def test_search_of_an_even_dac_takes_few_probes(untrimmed):
+    code, thresholds = search_code(linear_pixel(untrimmed, 22.0), 450.0, lsb=25.0)
+    assert code == min(range(32), key=lambda c: (abs(untrimmed - 22.0 * (c - 16) - 450.0), c))
+    assert len(thresholds) <= 4
+
+
+def test_search_survives_a_wrong_step_estimate():
+    # the DAC's true step is a third of the estimate, so the first probe overshoots
+    code, thresholds = search_code(linear_pixel(560.0, 8.0), 450.0, lsb=25.0)
+    assert code == 30
+    assert len(thresholds) <= 8
+
+
+def test_search_survives_an_uneven_dac():
+    # code 16 switches the largest bit, and its step is three LSBs
+    def pixel(code):
+        return 540.0 - 20.0 * (code - 16) - (40.0 if code >= 16 else 0.0)
+
+    code, thresholds = search_code(pixel, 450.0)
+    assert code == 18
+    assert abs(thresholds[code] - 450.0) <= 10.0
+
+
+def test_next_probe_stays_inside_the_bracket():
+    assert next_probe({16: 900.0}, 450.0, 16, 32, 25.0) == 31
+    assert next_probe({16: 100.0}, 450.0, -1, 16, 25.0) == 2
+    assert next_probe({16: -300.0}, 450.0, -1, 16, 25.0) == 0
+    assert next_probe({16: 500.0, 20: 400.0}, 450.0, 16, 20, 25.0) == 18
+
+
 def test_search_saturates_at_both_ends():
     assert search_code(linear_pixel(1500.0, 25.0), 450.0)[0] == 31
     assert search_code(linear_pixel(-600.0, 25.0), 450.0)[0] == 0
@@ -119,3 +194,42 @@ def test_search_fails_on_a_reversed_dac():
 def test_flip_point_refuses_a_second_transition():
     with pytest.raises(ThresholdError):
         flip_point([0.70, 0.69, 0.68, 0.67, 0.66], [0.0, 1.2, 0.0, 1.2, 1.2], 0.6)
+
+
+# header of the same corner without mismatch
+def trim_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "trim.py"
+    spec = importlib.util.spec_from_file_location("trim_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SAMPLE_HEADER = """* ss sample 7
+.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/models/cornerMOShv.lib mos_ss_mismatch
+.lib /kit/models/cornerRES.lib res_wcs_mismatch
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=7
+.temp 0
+"""
+
+
+def test_nominal_header_drops_only_the_mismatch_sections(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER)
+    plain = trim_bench().nominal_header(header, tmp_path).read_text()
+    assert "mismatch" not in plain
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss\n" in plain
+    assert ".lib /kit/models/cornerRES.lib res_wcs\n" in plain
+    assert ".lib /kit/models/cornerDIO.lib dio_ss\n" in plain
+    assert ".temp 0\n" in plain
+
+
+def test_nominal_header_refuses_a_sample_without_mismatch_sections(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER.replace("_mismatch", ""))
+    with pytest.raises(RuntimeError):
+        trim_bench().nominal_header(header, tmp_path)
