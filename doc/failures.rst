@@ -87,6 +87,24 @@ Discriminator offset of 24 mV at ff
    A PMOS common-source stage whose trip point follows the load's Vsg replaced it, and the offset is under
    1.1 mV.
 
+Trim search through the hysteresis fold
+   The trim bench swept VTH by DC through the discriminator's hysteresis, and 3 of 90 samples stopped in
+   DC convergence at the fold, so the dispersion row had no sigma over all samples. It also aimed at
+   VBL + 450 x 73 uV at every corner, about 130 e- at ff. The bench now takes VTH from a mismatch-free
+   run of the same corner (the kit's library sections without the _mismatch suffix) and finds each flip
+   by ramping VTH down at 1 mV/us from one operating point with HIT low, so no solution is needed on the
+   fold. With the thick-oxide slow mirror, 13 of 30 samples at ss first fell back to a transient operating
+   point. Every run now starts from the same operating point (code 16, VTH parked high) with ``itl2=1000``
+   and the corner's own operating point as nodesets, and moves the trim bits and VTH in the transient.
+   A ramp can still stop with a time step too small at HIT's edge (tt sample 22 at a 10 ns largest step)
+   and pass at 5, 2.5 or 20 ns alike, so such a ramp is run again with a quarter of the step, at most
+   twice (once at tt and once at ss in the final runs). All 30 samples give a value at tt, ss and ff.
+
+Smallest firing charge above 500 e- at ff
+   The firing deck's near-threshold delay was first measured at 500 e-, which does not fire at ff with the
+   calibrated VTH (the smallest charge that fires is 506 e- there), so the measure failed. It is now
+   taken at 550 e-.
+
 Trim DAC LSB of 74 e-
    Long devices carried much more than W/L predicts (1/12 um gave 51 nA where 21 nA was expected). The units
    are 0.5/16 um, about 22 nA.
