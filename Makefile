@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: logic
 
 include rtl/logic.mk
+include layout/core.mk
 
 # whole channel at typical, count read back through the serial chain
 typ: logic
@@ -15,7 +16,7 @@ typ: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic test logic-test
+check: logic core-gds test logic-test
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # each block's shortest bench at the crossings beyond the locked corners, outside CI

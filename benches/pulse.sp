@@ -45,6 +45,10 @@ vmeter meter 0 0.3
 * thick-oxide slow mirror, gmin stepping at ss, 1.08 V and 0 C needs more than the default 100 Newton
 * steps a stage (itl2), or the transient fallback leaves OUT near ground.
 .options method=gear reltol=1e-4 itl1=5000 itl2=1000 rshunt=1e12
+
+* On the extracted core, gmin and source stepping failed at tt, 0 C, 1.08 V and at ss, 0 C, 1.32 V
+* without a start near the operating point.
+.nodeset v(in)=0.37 v(out)=0.6 v(boost)=0.59
 .tran 0.5n 5.5u 0 2n
 
 .control

@@ -46,8 +46,7 @@ FAILURES = ("error", "transient op started", "timestep too small")
 DECK = """trim search of one front-end sample
 .include {header}
 .include {netlist}
-.include {root}/cells/core.sp
-.include {root}/cells/front_end.sp
+{core}.include {root}/cells/front_end.sp
 
 * supplies through the bond models
 vsupply supply 0 {{vdd}}
@@ -264,6 +263,11 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     level = vdd / 2
 
+    # The drawn core comes extracted in the netlist; the schematic is included only where it does not.
+    core = f".include {ROOT}/cells/core.sp\n"
+    if re.search(r"^\.subckt\s+core\s", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE):
+        core = ""
+
     trim_sources = "\n".join(
         f"vtrim{bit} trim{bit}_source 0 pwl(0 {vddd if bit == 4 else 0} 1 {vddd if bit == 4 else 0})\n"
         f"rtrim{bit} trim{bit}_source trim{bit} 100" for bit in range(5))
@@ -271,7 +275,7 @@ def main():
     def write_deck(name, header_path, seeds=""):
         deck = workdir / name
         deck.write_text(DECK.format(
-            header=header_path, netlist=netlist, root=ROOT, vbl=VBL, park=PARK_V,
+            header=header_path, netlist=netlist, core=core, root=ROOT, vbl=VBL, park=PARK_V,
             pulse_a=f"{PULSE_A:.6e}", trim_sources=trim_sources, nodesets=seeds))
         return deck
 

@@ -5,8 +5,4 @@
 xamp in gate out boost cascode pload pcas vdda vss csa
 xreset in out vbl ikrum vdda vss krummenacher
 xinject in vcal test test_n vss injection
-
-* wire load estimates
-cwire_in in vss 2f
-cwire_out out vss 3f
 .ends core
