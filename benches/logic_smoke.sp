@@ -50,7 +50,8 @@ xnext sout_next sout vddd 0 sg13g2_inv_1
 ctest_p test_p 0 3f
 ctest_n test_n 0 3f
 
-.save v(vddd) v(clk) v(sout) v(test_p) v(test_n) v(xlogic.hit_pulse) v(xlogic.a_clock) v(xlogic.b_clock)
+.save v(vddd) v(clk) v(sout) v(test_p) v(test_n) v(xlogic.hit_pulse) v(xlogic.a_clock) v(xlogic.b_clock) v(sel)
++ v(xlogic.sel_high) v(xlogic.sel_low)
 .options method=gear reltol=1e-4
 
 .control
@@ -75,6 +76,26 @@ if pulse_ns < 0.5
   let failures = failures + 1
 end
 if clock_ns < 0.5
+  let failures = failures + 1
+end
+
+* Each SEL edge changes the counters' mode only after the longest hit pulse has ended,
+* and early enough for the first CLK edge 6 ns later.
+let settle_fall = -1
+let settle_rise = -1
+meas tran settle_fall trig v(sel) val=$&half fall=1 targ v(xlogic.sel_low) val=$&half rise=1
+meas tran settle_rise trig v(sel) val=$&half rise=1 td=700n targ v(xlogic.sel_high) val=$&half rise=1 td=700n
+let settle_ns = settle_fall * 1e9
+let settle_least_ns = settle_rise * 1e9
+if settle_rise > settle_fall
+  let settle_ns = settle_rise * 1e9
+  let settle_least_ns = settle_fall * 1e9
+end
+echo "select_settle_ns = $&settle_ns"
+if settle_least_ns <= pulse_ns
+  let failures = failures + 1
+end
+if settle_ns > 5
   let failures = failures + 1
 end
 

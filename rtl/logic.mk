@@ -25,22 +25,35 @@ $(LOGIC_BUILD)/kit_cells.v: $(LOGIC_RTL) $(LOGIC_BUILD)/pixel_logic_netlist.v te
 	$(PYTHON) tests/logic/kit_models.py $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $@ \
 	  $(LOGIC_RTL) $(LOGIC_BUILD)/pixel_logic_netlist.v --skip sg13g2_dlygate4sd3_1
 
+# The same cells with 0.1 ns on every path, so that races between cells show
+$(LOGIC_BUILD)/kit_cells_timed.v: $(LOGIC_RTL) $(LOGIC_BUILD)/pixel_logic_netlist.v tests/logic/kit_models.py
+	$(PYTHON) tests/logic/kit_models.py $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $@ \
+	  $(LOGIC_RTL) $(LOGIC_BUILD)/pixel_logic_netlist.v --skip sg13g2_dlygate4sd3_1 --path-delay $(LOGIC_PATH_DELAY)
+
 $(LOGIC_BUILD)/netlist_timescale.v: $(LOGIC_BUILD)/pixel_logic_netlist.v
 	{ echo '`timescale 1ns / 10ps'; cat $<; } > $@
 
-# The same testbench runs on the RTL and on the synthesised netlist. Any
-# compiler message fails the test, so the RTL stays Icarus-clean.
-logic-test: $(LOGIC_BUILD)/kit_cells.v $(LOGIC_BUILD)/netlist_timescale.v $(LOGIC_TB)
+# The same testbench runs on the RTL and on the synthesised netlist, each with
+# zero-delay cells and with timed cells. Any compiler message fails the test, so
+# the RTL stays Icarus-clean.
+LOGIC_PATH_DELAY := 0.1
+LOGIC_VIEWS := rtl netlist rtl_timed netlist_timed
+
+logic-test: $(LOGIC_BUILD)/kit_cells.v $(LOGIC_BUILD)/kit_cells_timed.v $(LOGIC_BUILD)/netlist_timescale.v $(LOGIC_TB)
 	@set -eo pipefail; \
-	models="$(LOGIC_BUILD)/kit_cells.v $(LOGIC_STDCELL)/verilog/sg13g2_udp.v"; \
-	for view in rtl netlist; do \
-	  if [ $$view = rtl ]; then design="$(LOGIC_RTL)"; else design=$(LOGIC_BUILD)/netlist_timescale.v; fi; \
-	  iverilog -g2012 -Wall -o $(LOGIC_BUILD)/tb_$$view.vvp $(LOGIC_TB) $$design $$models \
+	for view in $(LOGIC_VIEWS); do \
+	  case $$view in rtl*) design="$(LOGIC_RTL)" ;; *) design=$(LOGIC_BUILD)/netlist_timescale.v ;; esac; \
+	  case $$view in \
+	    *_timed) cells=$(LOGIC_BUILD)/kit_cells_timed.v; flags=-gspecify ;; \
+	    *) cells=$(LOGIC_BUILD)/kit_cells.v; flags= ;; \
+	  esac; \
+	  iverilog -g2012 -Wall $$flags -o $(LOGIC_BUILD)/tb_$$view.vvp $(LOGIC_TB) $$design \
+	    $$cells $(LOGIC_STDCELL)/verilog/sg13g2_udp.v \
 	    > $(LOGIC_BUILD)/iverilog_$$view.log 2>&1 || { cat $(LOGIC_BUILD)/iverilog_$$view.log; exit 1; }; \
 	  if [ -s $(LOGIC_BUILD)/iverilog_$$view.log ]; then cat $(LOGIC_BUILD)/iverilog_$$view.log; exit 1; fi; \
 	  echo "== $$view"; \
 	  vvp -n $(LOGIC_BUILD)/tb_$$view.vvp > $(LOGIC_BUILD)/tb_$$view.log 2>&1 || { cat $(LOGIC_BUILD)/tb_$$view.log; exit 1; }; \
-	  grep -E '^(FAIL|lost_hits|hit_high_shifts_(min|max)|unknown_outputs|failures|[0-9]+ passed)' $(LOGIC_BUILD)/tb_$$view.log; \
+	  grep -E '^(FAIL|lost_hits|hit_high_shifts_(min|max)|sweep_(steps|corrupted_words)|unknown_outputs|failures|[0-9]+ passed)' $(LOGIC_BUILD)/tb_$$view.log; \
 	  grep -q '^[0-9]* passed, 0 failed$$' $(LOGIC_BUILD)/tb_$$view.log; \
 	done
 

@@ -2,9 +2,10 @@
 
 // Two 15-bit LFSR counters take turns: while SEL is low, A counts HIT and B shifts
 // from SIN to SOUT on CLK, and SEL high swaps them. Each HIT rising edge makes a short
-// pulse (HIT and not HIT delayed), so a long hit never holds a counter clock high into
-// its readout. Each counter clock is the OR of two latch clock gates, one on the hit
-// pulse and one on CLK, whose enables only move while their own clock is low.
+// pulse (HIT and not HIT delayed), and each counter clock is the OR of two latch clock
+// gates, one on the hit pulse and one on CLK. A counter changes between counting and
+// shifting only while its hit gate is closed, so a hit near a SEL edge is counted or
+// lost but never clocks in a wrong bit.
 module pixel_logic (
   input  logic hit,
   input  logic clk,
@@ -16,10 +17,6 @@ module pixel_logic (
   output logic test_p,
   output logic test_n
 );
-
-  // select polarity
-  (* keep *) logic sel_n;
-  (* keep *) sg13g2_inv_1 select_inverter (.Y(sel_n), .A(sel));
 
   // hit edge to pulse
   // Five delay cells set the pulse width (1.5 ns at ff, 2.3 ns at ss). They carry
@@ -37,29 +34,49 @@ module pixel_logic (
   (* keep *) sg13g2_inv_1 hit_late_inverter (.Y(hit_late_n), .A(hit_delayed[5]));
   (* keep *) sg13g2_and2_1 hit_edge (.X(hit_pulse), .A(hit), .B(hit_late_n));
 
+  // settled select
+  // sel_high and sel_low are SEL once it has held for seven delay cells, which
+  // outlast the five of the hit pulse at every corner. A counter that stops counting
+  // closes its hit gate on the SEL edge and turns to shifting only after any hit
+  // pulse that got through has ended. A counter that starts counting turns to
+  // counting on the edge and opens its hit gate after the delay, so a hit in between
+  // is lost.
+  (* keep *) logic [7:0] sel_delayed;
+  (* keep *) logic       sel_high;
+  (* keep *) logic       sel_low;
+
+  assign sel_delayed[0] = sel;
+
+  for (genvar i = 0; i < 7; i++) begin : select_delay
+    (* keep *) sg13g2_dlygate4sd3_1 stage (.X(sel_delayed[i+1]), .A(sel_delayed[i]));
+  end
+
+  (* keep *) sg13g2_and2_1 select_high (.X(sel_high), .A(sel), .B(sel_delayed[7]));
+  (* keep *) sg13g2_nor2_1 select_low  (.Y(sel_low),  .A(sel), .B(sel_delayed[7]));
+
   // clock gates
-  // A hit pulse that starts just before a SEL edge still holds the old counter's
-  // clock high, so CLK must stay low for 6 ns after every SEL edge.
+  // Each counter's shift gate follows its mode, so CLK never clocks a counter that is
+  // set to count. CLK must stay low from a SEL edge until the mode has changed.
   (* keep *) logic a_count_clock, a_shift_clock, a_clock;
   (* keep *) logic b_count_clock, b_shift_clock, b_clock;
 
-  (* keep *) sg13g2_lgcp_1 a_count_gate (.GCLK(a_count_clock), .CLK(hit_pulse), .GATE(sel_n));
-  (* keep *) sg13g2_lgcp_1 a_shift_gate (.GCLK(a_shift_clock), .CLK(clk),       .GATE(sel));
+  (* keep *) sg13g2_lgcp_1 a_count_gate (.GCLK(a_count_clock), .CLK(hit_pulse), .GATE(sel_low));
+  (* keep *) sg13g2_lgcp_1 a_shift_gate (.GCLK(a_shift_clock), .CLK(clk),       .GATE(sel_high));
   (* keep *) sg13g2_or2_1  a_clock_or   (.X(a_clock), .A(a_count_clock), .B(a_shift_clock));
 
-  (* keep *) sg13g2_lgcp_1 b_count_gate (.GCLK(b_count_clock), .CLK(hit_pulse), .GATE(sel));
-  (* keep *) sg13g2_lgcp_1 b_shift_gate (.GCLK(b_shift_clock), .CLK(clk),       .GATE(sel_n));
+  (* keep *) sg13g2_lgcp_1 b_count_gate (.GCLK(b_count_clock), .CLK(hit_pulse), .GATE(sel_high));
+  (* keep *) sg13g2_lgcp_1 b_shift_gate (.GCLK(b_shift_clock), .CLK(clk),       .GATE(sel_low));
   (* keep *) sg13g2_or2_1  b_clock_or   (.X(b_clock), .A(b_count_clock), .B(b_shift_clock));
 
   // counters
   logic [14:0] a_state, b_state;
 
   lfsr_counter counter_a (
-    .clock(a_clock), .reset_n(rst_n), .shift(sel), .serial_in(sin), .state(a_state)
+    .clock(a_clock), .reset_n(rst_n), .shift(sel_high), .serial_in(sin), .state(a_state)
   );
 
   lfsr_counter counter_b (
-    .clock(b_clock), .reset_n(rst_n), .shift(sel_n), .serial_in(sin), .state(b_state)
+    .clock(b_clock), .reset_n(rst_n), .shift(sel_low), .serial_in(sin), .state(b_state)
   );
 
   // serial out, most significant bit first

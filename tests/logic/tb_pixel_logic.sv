@@ -3,9 +3,11 @@
 
 module tb_pixel_logic;
 
-  // 50 MHz, and the shortest legal wait from a SEL edge to a CLK rise
+  // 50 MHz, the shortest legal wait from a SEL edge to a CLK rise, and the
+  // wait after which a hit goes to the counter that SEL has just started
   localparam real CLOCK_HALF = 10.0;
   localparam real SEL_TO_CLOCK = 6.0;
+  localparam real SEL_SETTLE = 4.0;
   localparam real HIT_HIGH = 150.0;
   localparam real HIT_LOW = 100.0;
 
@@ -20,6 +22,8 @@ module tb_pixel_logic;
   int lost_hits = 0;
   int hit_high_shifts_min = 1000;
   int hit_high_shifts_max = 0;
+  int sweep_steps = 0;
+  int sweep_corrupted_words = 0;
 
   // clock edges seen by each counter
   int a_edges = 0;
@@ -90,6 +94,7 @@ module tb_pixel_logic;
   task automatic swap_to(logic value);
     #(CLOCK_HALF);
     sel = value;
+    #(SEL_SETTLE);
   endtask
 
   task automatic reset_all();
@@ -237,13 +242,59 @@ module tb_pixel_logic;
           old_count >= 0 && new_count >= 0 && old_count + new_count <= 1);
     if (offset <= -1.0)
       check({name, ": counted by the old counter"}, old_count == 1 && new_count == 0);
-    if (offset >= 1.0)
+    if (offset >= SEL_SETTLE)
       check({name, ": counted by the new counter"}, old_count == 0 && new_count == 1);
     if (old_count + new_count == 0) lost_hits++;
   endtask
 
+  // A hit swept across the SEL edge in 20 ps steps. Both counters hold count 1
+  // and SIN is low, so a bit clocked in from SIN in place of the feedback gives
+  // 0x0002, far from counts 1 and 2. From count 0 it would pass for a lost hit.
+  task automatic test_swap_sweep(logic from);
+    logic [14:0] stopped_word, started_word;
+    int stopped, started;
+    for (int step = -15; step <= 15; step++) begin
+      real offset;
+      string name;
+      offset = 0.02 * step;
+      name = $sformatf("swap %0d to %0d, HIT at %+0.2f ns", from, !from, offset);
+
+      reset_all();
+      sel = !from;
+      #(SEL_SETTLE);
+      pulse_hit(5.0, 5.0);
+      sel = from;
+      #(SEL_SETTLE);
+      pulse_hit(5.0, 5.0);
+
+      fork
+        begin
+          #(20.0 + offset);
+          pulse_hit();
+        end
+        begin
+          #(20.0);
+          sel = !from;
+          read_word('0, stopped_word, SEL_TO_CLOCK);
+        end
+      join
+      swap_to(from);
+      read_word('0, started_word);
+
+      stopped = decode(stopped_word);
+      started = decode(started_word);
+      if (stopped != 1 && stopped != 2) sweep_corrupted_words++;
+      if (started != 1 && started != 2) sweep_corrupted_words++;
+      sweep_steps++;
+      check({name, $sformatf(": stopped counter 0x%04h, started counter 0x%04h", stopped_word, started_word)},
+            (stopped == 1 || stopped == 2) && (started == 1 || started == 2) && stopped + started <= 3);
+    end
+  endtask
+
   // Readout starts while a long hit still holds HIT high. The counter must shift
-  // exactly 15 times and end up holding the word shifted in.
+  // exactly 15 times and end up holding the word shifted in. Edges are counted
+  // from SEL_SETTLE on, because with cell delays the clock of a hit just before
+  // the SEL edge comes after it.
   task automatic test_readout_during_hit(real offset);
     localparam logic [14:0] PATTERN = 15'b110_0101_0011_1010;
     string name = $sformatf("readout with HIT high from %+0.1f ns", offset);
@@ -260,9 +311,10 @@ module tb_pixel_logic;
       begin
         #(100.0);
         sel = 1;
+        #(SEL_SETTLE);
         edges = a_edges;
         other_edges = b_edges;
-        read_word(PATTERN, word, SEL_TO_CLOCK);
+        read_word(PATTERN, word, SEL_TO_CLOCK - SEL_SETTLE);
         edges = a_edges - edges;
         other_edges = b_edges - other_edges;
       end
@@ -300,10 +352,14 @@ module tb_pixel_logic;
     test_readout_during_hit(-60.0);
     test_readout_during_hit(-1.0);
     test_readout_during_hit(-0.2);
+    test_swap_sweep(0);
+    test_swap_sweep(1);
 
     $display("lost_hits = %0d", lost_hits);
     $display("hit_high_shifts_min = %0d", hit_high_shifts_min);
     $display("hit_high_shifts_max = %0d", hit_high_shifts_max);
+    $display("sweep_steps = %0d", sweep_steps);
+    $display("sweep_corrupted_words = %0d", sweep_corrupted_words);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
