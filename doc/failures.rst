@@ -129,6 +129,23 @@ Flops unknown in the testbench
    Inputs set in their declarations gave RST_N no falling edge, so the flops stayed unknown. The testbench
    now drives them at time zero.
 
+Count corrupted by a hit at a SEL edge
+   On the former logic at tt, hits rising 200 to 20 ps before SEL rose left count 240 in counter A, and
+   120 to 80 ps before SEL fell left it in B (``benches/sel_swap.sp`` run by ngspice alone on that
+   logic: 13 corrupted words of 62 steps). The mode mux took SEL directly, while the hit gate closed one
+   inverter and one latch later. Each counter now changes mode only while its hit gate is closed: SEL
+   passes seven delay cells (2.2 to 3.6 ns, against a hit pulse of 1.5 to 2.3 ns), a counter that stops
+   counting closes its hit gate at the edge and turns to shifting after the delay, and one that starts
+   turns to counting at the edge and opens its hit gate after it. The sweep reads 0 corrupted words at
+   tt, ss and ff, also with its step control tightened at tt. The Icarus test with 0.1 ns on every cell
+   path finds 10 corrupted words on the former RTL and none now. It does not see B's falling-edge race,
+   which needs cell delays that differ from one another.
+
+Flop preload in the SEL-swap deck
+   A ``.nodeset`` on the flops' latch nodes was ignored, and every flop came out 0 after gmin stepping.
+   ``.ic`` holds the node through the transient's operating point and serves. An ``alterparam`` with
+   ``reset`` re-parses the netlist (about 3 s a step), so the deck alters the SEL and HIT sources instead.
+
 Whole channel
 -------------
 
@@ -250,3 +267,33 @@ Damped decoupling stops the quiet frame
    with chip ground within 5.0 mV of bench ground at tt and 8.4 mV at ff while the other counter shifts,
    and OUT within 3.8 mV of its baseline, which leaves 406 e- of the 450 e- threshold. The damping is
    not taken.
+
+Layout
+------
+
+Core layout rules
+   The kit's ntap1 PCell put a buried layer beside the one that the DRC deck derives from a wide NWell,
+   which left NBL.a notches, so the taps are plain N+ diffusion. A gate run as wide as a 10 um gate
+   shorted an NMOS gate to a PMOS gate across the channel, so every gate run is 0.3 um wide. The 1.141 um
+   MIM of the injection cell is off the 5 nm grid and is drawn 1.145 um long (0.35%, inside LVS's 1%).
+   Metal3 and Metal4 pads below the minimum area, a missing Metal4 cap over Via4, narrow TopMetal1 and pSD
+   notches between narrow PMOS were mended one by one. KLayout's ``-r`` exits 0 on ``SystemExit``, so a
+   failed build looked like a success; the script raises ``RuntimeError`` now.
+
+Dummy transistors on one net
+   Dummies with every terminal on one net made gmin and source stepping fail on the extracted core, and
+   the transient fallback left the baseline 12 to 24 mV off. The dummies are gate poly only, tied to their
+   rail, because floating dummy poly cost 2% of gain.
+
+Gain lost to IN-OUT coupling
+   Neighbouring IN and OUT tracks put 1.78 fF across the 1.30 fF Cf. IN now runs lowest, under the vss
+   track, and OUT highest, and the capacitors were reordered so that OUT rises past the end of the IN
+   track: 0.18 fF. The extracted core reads about 10% less gain than its schematic (70.9 against 78.7
+   uV/e- at tt, core_gain deck), and the worst charge gain in the channel's pulse bench is 63.4 uV/e- at
+   ss, 70 C and 1.08 V. Magic also reports 0.5 to 1.0 fF between the plates' nets of each MIM, which the
+   cap_cmim model's edge term may already hold. That was not checked further.
+
+Operating point of the extracted core
+   The pulse deck found no DC solution at tt, 0 C, 1.08 V and at ss, 0 C, 1.32 V on the extracted core.
+   It now carries a nodeset near the operating point on IN, OUT and the booster, and its baseline row
+   refuses an OUT away from VBL.
