@@ -35,6 +35,7 @@ rtrimhigh trim_high_source trim_high 100
 * device under test and its loads
 .include $ROOT/cells/core.sp
 .include $ROOT/benches/core_loads.inc
+.include $ROOT/benches/core_wires.inc
 
 * charge meter: a second injection cell into an ideal virtual ground at the IN level
 xmeter meter vcal test test_n vss injection
