@@ -297,3 +297,16 @@ Operating point of the extracted core
    The pulse deck found no DC solution at tt, 0 C, 1.08 V and at ss, 0 C, 1.32 V on the extracted core.
    It now carries a nodeset near the operating point on IN, OUT and the booster, and its baseline row
    refuses an OUT away from VBL.
+
+Injection charge of the extracted core
+   With the extracted core in every bench, the whole channel stopped with a time step too small at
+   1.55 us at tt and ff, 50 ns after the first VCAL return edge, and failed its operating point at ss.
+   Pulse 1 reached 0.82 V, 230 mV above the baseline, and HIT fell 50 ns after the return edge, outside
+   the breakpoint windows. An .ac run at tt with IN held gives 2.81 fF from VCAL to IN on the extracted
+   core against 2.00 fF on the schematic. The extraction puts 1.00 fF between IN and the injection
+   midpoint, in parallel with the 2.13 fF MIM, mostly TopMetal1's fringe onto that MIM's bottom plate:
+   its TopMetal1 landing must be 1.64 um wide over a 1.14 um MIM. It also puts 0.21 fF from the switched
+   plate to IN and 6.1 fF across the 35 fF MIM. The pulse deck did not see it, because its charge meter is
+   a schematic injection cell of its own. The models configuration is back on the schematic core until
+   the injection pair is sized against the extraction; the core stays judged extracted in
+   ``signoff/core.toml``.
