@@ -34,7 +34,6 @@ rtrimhigh trim_high_source trim_high 100
 * device under test and its loads
 .include $ROOT/cells/core.sp
 .include $ROOT/benches/core_loads.inc
-.include $ROOT/benches/core_wires.inc
 
 
 * The 1 pS shunt on every node gives the floating capacitor midpoints a defined DC level, without

@@ -35,9 +35,10 @@ rtrimhigh trim_high_source trim_high 100
 * device under test and its loads
 .include $ROOT/cells/core.sp
 .include $ROOT/benches/core_loads.inc
-.include $ROOT/benches/core_wires.inc
 
 * charge meter: a second injection cell into an ideal virtual ground at the IN level
+* This is the injection cell's schematic, which holds none of the layout's capacitance across the small
+* MIM, so it reads about 18% below the drawn core's own injection.
 xmeter meter vcal test test_n vss injection
 vmeter meter 0 0.3
 

@@ -19,17 +19,22 @@ rtest test 0 100
 isensorhit in 0 pulse(0 53.06n 1.5u 0.1n 0.1n 4.9n 1)
 isensorback 0 in pulse(0 53.06n 1.65u 0.1n 0.1n 4.9n 1)
 
-* Breakpoints where HIT can switch: corners every 0.5 ns from 14 to 32 ns after each charge. Without short
+* Breakpoints where HIT can switch: corners every 0.5 ns from 14 to 46 ns after each charge. Without short
 * steps on the HIT edges the whole channel stops with a time step too small (doc/failures.rst). A pulse
 * train does not serve here, since ngspice sets a breakpoint only at its first corner. The source
 * drives 1 GOhm only.
 vcomb comb 0 pwl(0 0 1514n 0 1514.5n 1 1515n 0 1515.5n 1 1516n 0 1516.5n 1 1517n 0 1517.5n 1 1518n 0
 + 1518.5n 1 1519n 0 1519.5n 1 1520n 0 1520.5n 1 1521n 0 1521.5n 1 1522n 0 1522.5n 1 1523n 0 1523.5n 1
 + 1524n 0 1524.5n 1 1525n 0 1525.5n 1 1526n 0 1526.5n 1 1527n 0 1527.5n 1 1528n 0 1528.5n 1 1529n 0
-+ 1529.5n 1 1530n 0 1530.5n 1 1531n 0 1531.5n 1 1532n 0 1664n 0 1664.5n 1 1665n 0 1665.5n 1 1666n 0
-+ 1666.5n 1 1667n 0 1667.5n 1 1668n 0 1668.5n 1 1669n 0 1669.5n 1 1670n 0 1670.5n 1 1671n 0 1671.5n 1
-+ 1672n 0 1672.5n 1 1673n 0 1673.5n 1 1674n 0 1674.5n 1 1675n 0 1675.5n 1 1676n 0 1676.5n 1 1677n 0
-+ 1677.5n 1 1678n 0 1678.5n 1 1679n 0 1679.5n 1 1680n 0 1680.5n 1 1681n 0 1681.5n 1 1682n 0)
++ 1529.5n 1 1530n 0 1530.5n 1 1531n 0 1531.5n 1 1532n 0 1532.5n 1 1533n 0 1533.5n 1 1534n 0 1534.5n 1
++ 1535n 0 1535.5n 1 1536n 0 1536.5n 1 1537n 0 1537.5n 1 1538n 0 1538.5n 1 1539n 0 1539.5n 1 1540n 0
++ 1540.5n 1 1541n 0 1541.5n 1 1542n 0 1542.5n 1 1543n 0 1543.5n 1 1544n 0 1544.5n 1 1545n 0 1545.5n 1
++ 1546n 0 1664n 0 1664.5n 1 1665n 0 1665.5n 1 1666n 0 1666.5n 1 1667n 0 1667.5n 1 1668n 0 1668.5n 1
++ 1669n 0 1669.5n 1 1670n 0 1670.5n 1 1671n 0 1671.5n 1 1672n 0 1672.5n 1 1673n 0 1673.5n 1 1674n 0
++ 1674.5n 1 1675n 0 1675.5n 1 1676n 0 1676.5n 1 1677n 0 1677.5n 1 1678n 0 1678.5n 1 1679n 0 1679.5n 1
++ 1680n 0 1680.5n 1 1681n 0 1681.5n 1 1682n 0 1682.5n 1 1683n 0 1683.5n 1 1684n 0 1684.5n 1 1685n 0
++ 1685.5n 1 1686n 0 1686.5n 1 1687n 0 1687.5n 1 1688n 0 1688.5n 1 1689n 0 1689.5n 1 1690n 0 1690.5n 1
++ 1691n 0 1691.5n 1 1692n 0 1692.5n 1 1693n 0 1693.5n 1 1694n 0 1694.5n 1 1695n 0 1695.5n 1 1696n 0)
 rcomb comb 0 1g
 
 * CLK: after the calibration window, 15 clocks preload the counting counter, 60 clocks (4 words) shift
@@ -58,7 +63,9 @@ rsel sel_src sel 100
 vrst rst_src 0 pulse(0 {vddd} 1u 0.2n 0.2n 1 2)
 rrst rst_src rst_n 100
 
-.options method=gear reltol=1e-3 itl1=5000 itl2=1000
+* With the extracted core, the operating point at ss failed gmin and source stepping and then the transient
+* fallback. Gmin stepping from the start (noopiter) with up to 1000 Newton steps a stage (itl2) finds it.
+.options method=gear reltol=1e-3 itl1=5000 itl2=1000 noopiter
 .control
 set num_threads=1
 set wr_vecnames

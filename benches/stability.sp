@@ -13,7 +13,6 @@ rpgnd vss gnd_bond 1k
 
 .include $ROOT/benches/core_sources.inc
 .include $ROOT/cells/core.sp
-.include $ROOT/benches/core_wires.inc
 
 * sensor, test inputs at rest, trim code 16
 csensor in 0 50f

@@ -35,7 +35,6 @@ rtrimhigh trim_high_source trim_high 100
 * device under test and its loads
 .include $ROOT/cells/core.sp
 .include $ROOT/benches/core_loads.inc
-.include $ROOT/benches/core_wires.inc
 
 * Backward Euler: with second-order gear some crossings stopped at the bond node during the ramp.
 .options method=gear maxord=1 reltol=1e-4

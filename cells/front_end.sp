@@ -6,8 +6,6 @@ xdisc out vth trim trimref hit ibias vdda vss discriminator
 xdac trim0 trim1 trim2 trim3 trim4 trim trimref ibias vdda vss trim_dac
 
 * wire load estimates
-cwire_in in vss 2f
-cwire_out out vss 3f
 cwire_ibias ibias vss 5f
 cwire_vth vth vss 3f
 cwire_trim trim vss 2f

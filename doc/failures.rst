@@ -307,6 +307,8 @@ Injection charge of the extracted core
    midpoint, in parallel with the 2.13 fF MIM, mostly TopMetal1's fringe onto that MIM's bottom plate:
    its TopMetal1 landing must be 1.64 um wide over a 1.14 um MIM. It also puts 0.21 fF from the switched
    plate to IN and 6.1 fF across the 35 fF MIM. The pulse deck did not see it, because its charge meter is
-   a schematic injection cell of its own. The models configuration is back on the schematic core until
-   the injection pair is sized against the extraction; the core stays judged extracted in
-   ``signoff/core.toml``.
+   a schematic injection cell of its own. The large MIM of the pair is now 2.2 um square instead of 4.77
+   um, which gives 2.02 fF from VCAL to IN on the extracted core at tt (1.91 fF at bcs and 2.12 fF at
+   wcs) and 1.64 fF on the schematic alone. At that size the kit's MIM cell draws its own TopMetal1
+   under the 1.64 um minimum width, so the layout script widens the TopMetal1 of every MIM under
+   2.58 um.

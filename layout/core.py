@@ -57,7 +57,7 @@ MIM = {
     "xcfin": (1.14, 1.15, "cfmid", "in"),
     "xcfout": (1.43, 1.43, "cfmid", "out"),
     "xcsmall": (1.14, 1.145, "in", "injmid"),
-    "xcbig": (4.77, 4.77, "injmid", "plate"),
+    "xcbig": (2.2, 2.2, "injmid", "plate"),
     "xhold": (20.0, 20.0, "slow", "vss"),
 }
 
@@ -250,10 +250,11 @@ for well, devices in PMOS:
 
 
 # MIM and its plates: Metal5 bottom, TopMetal1 top widened to the TopMetal1 width
+# The PCell's own TopMetal1 is 0.94 um narrower than the MIM, so MIMs under 2.58 um get a 1.64 um square.
 def mim(name, x, y):
     width, length, _, _ = MIM[name]
     pcell("cmim", {"model": "cap_cmim", "w": f"{width}u", "l": f"{length}u"}, x, y)
-    if width < 1.64:
+    if width - 0.94 < 1.64:
         box("TopMetal1", x + width / 2 - 0.82, y + length / 2 - 0.82, x + width / 2 + 0.82, y + length / 2 + 0.82)
     return um(x + width / 2) / 1000, um(y + length / 2) / 1000
 
@@ -294,7 +295,7 @@ big = mim("xcbig", inj_x, cap_y + 1.0)
 small = mim("xcsmall", inj_x + 8.62, cap_y + 1.0)
 box("Metal5", inj_x + 5.6, small[1] - 0.31, inj_x + 8.1, small[1] + 0.31)
 top_via(inj_x + 5.91, small[1])
-box("TopMetal1", big[0], small[1] - 0.82, inj_x + 5.91, small[1] + 0.82)
+box("TopMetal1", big[0] - 0.82, small[1] - 0.82, inj_x + 5.91, small[1] + 0.82)
 plate_down("injmid", inj_x + 7.0, small[1])
 box("TopMetal1", small[0] - 0.82, small[1], small[0] + 0.82, cap_y + 3.6)
 top_via(small[0], cap_y + 3.6)
