@@ -268,6 +268,18 @@ Damped decoupling stops the quiet frame
    and OUT within 3.8 mV of its baseline, which leaves 406 e- of the 450 e- threshold. The damping is
    not taken.
 
+Whole channel on the extracted core
+   With the injection pair sized on the extraction, the channel deck still stopped at 1.540 us at tt and
+   ff and failed its operating point at ss, and the quiet deck stopped at ff 34.2 ns after the hit's
+   return charge and failed its operating point at ss. A 2.1 us cut at ff with a 0.2 ns largest step put
+   HIT's rise 26.5 to 27.3 ns after a VCAL falling edge and its fall 26.9 to 40.1 ns after a rising one,
+   where the schematic gave 17.5 to 23.2 and 18.5 to 26.2 ns: the extracted amplifier is slower, and the
+   first pulse, which starts below the baseline, is the largest. The windows now run from 16 to 46 ns after
+   each rising VCAL edge and 14 to 36 ns after each falling one in the channel deck, and 14 to 46 ns after
+   each charge in the quiet deck. At ss, gmin stepping with the nodesets of the pulse deck took over 8 min
+   and was stopped; gmin stepping from the start (``noopiter``) with ``itl2=1000`` found the DC solution in
+   61 s at ss, 32 s at tt and 27 s at ff, with OUT within 1 mV of VBL.
+
 Layout
 ------
 
