@@ -5,10 +5,13 @@ The plan was read by reviewers who had no part in it and had only the specificat
 limits and the tool notes in hand. They worked cases by hand and with small integrations of the plan's own
 equations, and reported each fault together with the case that shows it. Each finding was fixed in the plan
 before the first circuit was drawn, and no limit of the specification was eased. A second reading of the
-plan later added the cases R2-1 and R2-2, which were checked by simulation on the first cut.
+plan later added the cases R2-1 and R2-2, which were checked by simulation on the first cut. The review of
+the first cut, which ran the whole channel and read every cell, bench and the logic, added R3-1 to R3-10.
 
-The last column gives the state on the first cut, with the run that gave it. No block is drawn yet, so
-every figure is from the schematic.
+The last column gives the state with the run that gave it. The core (amplifier, reset and injection) is
+drawn and every bench simulates its extraction; the other blocks are schematics with estimated wire
+loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 to 00:33 UTC on
+2026-12-23, on the design of commit 8d319dc.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +31,8 @@ every figure is from the schematic.
      - Budget worked from the reset law, Cf of about 1.4 fF as a series MIM pair, input branch up to 8 uA.
        The first cut has Cf = 1.30 fF.
      - ``charge_gain`` at every corner and both ends of temperature and supply; ``pulse`` prints rise_ns
-     - Met: 69.5 to 83.3 uV/e- over the twelve crossings (pulse bench, schematic). rise_ns is 17 to 25 ns
-       as a 10-90% time.
+     - Met: 63.4 to 75.7 uV/e- over the twelve crossings (pulse bench, extracted core). The layout's
+       capacitance across the feedback pair costs about 10% against the schematic.
    * - 2
      - A Krummenacher mirror at 1 nA has a 0.3 to 0.7 us gate pole, slower than the loop, so only half the
        pair restores at first and the width reaches 389 ns at 70 C and wcs.
@@ -37,7 +40,7 @@ every figure is from the schematic.
      - Classic form: the reset device feeds IN directly, the other half returns through a deliberately slow
        mirror (pole about 15 us), IKRUM 3 nA.
      - ``pulse_width``; ``pulse`` prints undershoot_mv; ``model_gain_match``
-     - Met: width at most 343 ns (ff, 70 C, 1.08 V), undershoot under 3.6 mV. The model row is pending.
+     - Met: width at most 309 ns (ss, 70 C, 1.08 V, extracted core). The model row is pending.
    * - 3
      - The planned model fed its reset from the integrator state, ahead of the rise pole, and read 4.5 to
        6.3% low against the circuit.
@@ -53,9 +56,9 @@ every figure is from the schematic.
      - Cinj = 2.00 fF at typical: the minimum MIM in series with a 35 fF MIM, the midpoint held by an off
        NMOS.
      - ``pulse`` prints inj_e, the charge of a 132.5 mV step
-     - 1655.5 e- in the injection cell's own test at tt, 1636 e- (-1.2%) in the pulse bench's charge meter
-       at tt. The pulse bench reads 1612 e- (-2.7%) at tt, 0 C and 1.08 V, outside the 2% aimed for. The
-       cap corners give 1785 e- (wcs) and 1484 e- (bcs).
+     - In the layout the small MIM's TopMetal1 landing adds about 0.94 fF across it, so the pair is sized on
+       the extracted core: 2.02 fF from VCAL to IN at tt (1671 e- for 132.5 mV), 1.91 fF at bcs and 2.12 fF
+       at wcs (.ac with IN held). The schematic cell alone gives 1.64 fF.
    * - 5
      - Every injection has a return edge of the other sign. With the baseline at 0.5 V, OUT is driven below
        its linear range at ss, 1.08 V and 0 C, later pulses shrink and pulse 2 can be lost.
@@ -63,7 +66,8 @@ every figure is from the schematic.
      - Linear range of 150 mV each side of VBL, VBL = 0.6 V, the VCAL waveform stated.
      - ``count_64`` at every corner; ``channel`` prints OUT minimum and maximum and the peaks of pulses 2 to
        64 against pulse 1
-     - Met: 64 of 64 at tt, ss and ff (``signoff sim ... channel`` at each corner, 18:52 UTC). OUT stays
+     - On the schematic core, before the core was drawn, met: 64 of 64 at tt, ss and ff (``signoff sim ...
+       channel`` at each corner, 2026-12-22 18:52 UTC); on the extracted core see R3-1. OUT stays
        between 0.460 and 0.761 V at tt, 0.456 and 0.754 V at ss, 0.491 and 0.777 V at ff; the peaks of
        pulses 2 to 64 lie 6.7 to 7.6 mV below pulse 1's at tt (0.7538 to 0.7547 against 0.7614 V), 7.5 to
        9.0 mV at ss and 12.3 to 13.7 mV at ff.
@@ -120,17 +124,18 @@ every figure is from the schematic.
      - Takes margin; the 45 e- stretch row is likely out of reach
      - Budget re-worked, load gm at most 0.3 of the input gm.
      - ``enc`` at every corner; ``noise`` prints its largest contributors
-     - Met: 61.5 e- at tt, 71.1 e- worst (ff, 70 C, 1.08 V), estimated from .noise and referred to the gain
-       at 450 e-. Divided by the 1656 e- gain the worst reads 81.1 e-. The load gm is 0.35 to 0.37 of the
-       input gm, above the 0.3 aimed for. The 45 e- stretch row is missed.
+     - Met: 58.9 to 69.7 e- (worst ss, 70 C, 1.08 V) on the extracted core, estimated from .noise and
+       referred to the gain at 450 e-. The load gm is 0.35 to 0.37 of the input gm, above the 0.3 aimed
+       for. The 45 e- stretch row is missed.
    * - 12
      - A 1 GOhm shunt at the IKRUM pin takes 15 to 22% of the reset current, and the trim range fell short of
        4 sigma.
      - Takes margin; minor
      - Bench current sources have 100 GOhm at the pin. Trim LSB about 25 e-.
      - ``pulse_width``; ``dispersion_trimmed``
-     - LSB 23 to 27 e- (trim bench). At ss the 28 samples that ran trim to 7.7 e- rms from 85.5 e-, but
-       one or two samples a corner stop in DC convergence, so the row is open.
+     - Met: LSB 20 to 30 e-; 30 of 30 samples trim to 7.0, 7.7 and 7.5 e- rms at tt, ss and ff from 83.5,
+       89.0 and 78.6 e- (trim bench on the extracted core, ``signoff sim ... trim --samples 30``, 00:25 to
+       00:45 UTC).
    * - R2-1
      - A SEL swap during a 150 ns hit: the read counter's HIT gate keeps its enable until HIT falls, so its
        clock stays high and up to seven CLK edges are masked. It shifts about 8 times, and the word read and
@@ -153,3 +158,99 @@ every figure is from the schematic.
      - The case held for the NMOS pair: its reset device reached -52 mV at ss, 1.08 V and 0 C, and at ff,
        70 C and 1.32 V the loop collapsed. With the PMOS pair the tail keeps 144 mV at ss, 1.08 V and 0 C
        and the reset device at least 400 mV (pulse bench).
+   * - R3-1
+     - The whole channel stops with a time step too small at HIT edges, which the bench does not place and
+       which the simulator reaches with steps of several ns. No count existed at any corner.
+     - Blocks every whole-channel row
+     - Breakpoint windows (a 0.5 ns comb that loads nothing) wherever HIT can switch, in the channel and
+       quiet decks, and a 65th VCAL edge so that no HIT edge falls by the reset's own decay.
+     - ``typ_count``, ``count_64`` and ``no_false_hits`` at tt, ss and ff; a tightened rerun of each deck
+       at tt
+     - Open at tt: on the extracted core the channel counted 64 at ss and ff in ``.ci/run`` (00:48 to 01:51
+       UTC, commit 8d319dc), but its tt frame had not finished at the 60 min time-out, now 90 min and not
+       rerun. The quiet deck gives 0 counts at tt, ss and ff in the same run, and also with its step
+       control tightened at tt on the schematic core (0 counts, 33,415 against 32,683 time points).
+   * - R3-2
+     - The supply network rings: each clock edge excites 1 nH against 20 pF at about 1.1 GHz with a Q near
+       3.5, the simulator follows every ring, and chip ground moves by 2.7 mV at a counter clock edge.
+     - Costs CPU; takes threshold margin in the quiet row
+     - Weighed on the quiet deck, which now prints the chip ground's and OUT's largest excursions and the
+       margin left to the 450 e- threshold.
+     - ``quiet`` prints gnd_excursion_mv, out_excursion_mv and threshold_margin_e at every corner
+     - Weighed and not taken: with rsil in series with each decoupling MIM the quiet frame stopped at
+       1.26 us at tt. Undamped, chip ground stays within 4.9, 2.7 and 8.4 mV of bench ground at tt, ss and
+       ff while the other counter shifts, and OUT within 2.6, 2.0 and 4.4 mV of its baseline, which leaves
+       414, 420 and 392 e- of the 450 e- threshold (quiet bench in the same ``.ci/run``).
+   * - R3-3
+     - The trim search swept VTH by DC through the discriminator's hysteresis fold, and 3 of 90 samples
+       failed to converge there. It also trimmed toward VBL + 450 x 73 uV, about 130 e- at ff, where the
+       baseline sat 22 mV high.
+     - Blocks the dispersion row; trims to the wrong threshold
+     - VTH at each corner from a mismatch-free run (baseline plus the peak of exactly 450 e-), and a search
+       that needs no DC solution on the fold.
+     - ``dispersion_trimmed`` at tt, ss and ff over 30 samples each
+     - Met: 30 of 30 samples give a value at each corner, trimmed thresholds 436 to 462 e- (same runs as
+       finding 12).
+   * - R3-4
+     - The baseline stood 22 mV above VBL at ff and 70 C (the slow mirror's thin-oxide diode at 27 mV, under
+       4 kT/q), a threshold drift of about 260 e- over temperature.
+     - Moves every threshold with temperature
+     - Thick-oxide slow mirror, 2/4 um.
+     - Project row ``baseline_offset`` (within 5 mV of VBL) at every corner and both ends of temperature and
+       supply
+     - Met: 0.35 to 2.4 mV below VBL (pulse bench at tt, ss and ff, all twelve crossings).
+   * - R3-5
+     - At ff, 70 C and 1.08 V the 1656 e- pulse is compressed by 12% (80.5 uV/e- at 450 e- against 70.8 at
+       1656 e-), since OUT tops out near VDDA - 0.35 V.
+     - Takes the charge gain's margin; blocks a model without a clip
+     - The pulse deck prints the ratio of the two gains. With the baseline repaired the compression is 7.5%
+       at worst; three changes of the load and cascode bought no range (doc/failures.rst).
+     - ``pulse`` prints gain_ratio at every crossing
+     - Open: gain ratio 0.941 to 0.972 at 1.08 V and 0.977 to 0.996 at 1.32 V on the extracted core (pulse
+       bench, tt, ss and ff).
+   * - R3-6
+     - A hit pulse within about 0.1 ns of a SEL edge clocks a counter whose mode mux has already switched,
+       so it loads SIN and the word read back is corrupted (about one swap in 5000 at 2 MHz).
+     - Corrupts a count
+     - Each counter's mode changes only while its count gate is closed.
+     - A transistor deck that sweeps a hit across both SEL edges in 20 ps steps, and the Icarus test
+     - Met: 0 corrupted words over 62 steps at tt, ss and ff (``signoff sim ... sel_swap``), and also with
+       the step control tightened at tt; 13 on the former logic at tt. The timed Icarus sweep finds 10 on
+       the former RTL and none now. B's falling-edge race on the former logic needs cell delays that
+       differ, which the Icarus models do not have.
+   * - R3-7
+     - The quiet row could pass with a dead hit path: nothing in the deck showed that HIT counts at the VTH in
+       use, and VTH was not saved in the frame.
+     - A binding row without a positive control
+     - The quiet deck sends one real 1656 e- hit before the shifting, which must count, and compares VTH in
+       the frame with its calibration within 1 mV.
+     - ``no_false_hits`` post-processing fails when the hit is not counted or VTH moved
+     - Met: the real hit counts at tt, ss and ff and VTH in the frame lies within 0.002 mV of its
+       calibration (same ``.ci/run``).
+   * - R3-8
+     - The discriminator takes 17 ns from the VTH crossing to HIT at 1656 e-, so a hit that barely passes VTH
+       fires late or not at all, and the S-curve threshold sits above the static one that the trim trims.
+     - Datasheet and model figure
+     - A short deck prints the delay and the smallest charge that fires at the calibrated VTH at each corner.
+     - ``firing`` bench (figures only, no row)
+     - Reported: 19.8, 17.1 and 22.9 ns at 1656 e- and 39.5, 31.1 and 46.4 ns at 550 e- at tt, ss and ff;
+       the smallest charge that fires is 492, 479 and 496 e- (firing bench, extracted core).
+   * - R3-9
+     - The reset sets the noise: the slow mirror's output device, the Krummenacher tail and the reset device
+       lead at ff, 70 C and 1.08 V, with ENC at 71.1 e- against 80 before extraction.
+     - Takes the margin that extraction needs
+     - The thick-oxide slow mirror runs at a lower gm/Id. The noise deck prints its contributors at every
+       crossing.
+     - ``enc`` at every corner and crossing
+     - Met: 58.9 to 69.7 e- on the extracted core (noise bench, tt, ss and ff), against 57.4 to 67.4 e- on
+       the schematic; the worst is now ss, 70 C and 1.08 V.
+   * - R3-10
+     - CI took 19 min while the channel stopped at 1.8 us; a 34 us channel run at each corner does not fit
+       in 30 min at the cost of a clock edge.
+     - Process risk
+     - Windows of short steps only where HIT can switch, one shifted word in the channel deck, four in the
+       quiet deck.
+     - ``.ci/run`` prints its time; each whole-channel bench prints its CPU time through signoff
+     - Open: ``.ci/run`` took 63 min. The channel frame took 31.6 and 27.3 min of CPU at ss and ff and did
+       not finish in 60 min at tt; the quiet frame took 23.4, 13.8 and 13.8 min, against the plan's 20 and
+       10 min.
