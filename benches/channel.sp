@@ -6,7 +6,6 @@ kaipixelcounter channel: 64 injected pulses of 1656 e- at 2 MHz, read back throu
 .include $ROOT/benches/channel_pins.inc
 
 .param qcal=450
-.param vthr=0.7
 .param ikrum_a=3n
 
 * one 15-bit word at 50 MHz on CLK and SIN, both at 0 V before and after it
@@ -47,53 +46,51 @@ rsin sin_a sin 100
 vsel sel_src 0 pulse(0 {vddd} 33.6u 0.2n 0.2n 1 2)
 rsel sel_src sel 100
 
-* RST_N released before the frame
-vrst rst_src 0 pulse(0 {vddd} 50n 0.2n 0.2n 1 2)
+* RST_N released after the VDDD ramp
+vrst rst_src 0 pulse(0 {vddd} 200n 0.2n 0.2n 1 2)
 rrst rst_src rst_n 100
 
 * Step control over the HIT edges. With the extracted core, HIT rose 26.5 to 27.3 ns after a VCAL falling
 * edge and fell 26.9 to 40.1 ns after a rising one at ff (a 2.1 us cut with a 0.2 ns largest step). A time
 * step of a few ns that lands on a HIT edge never converges again: ngspice retries from the failed
 * iterate, and the kit's OSDI MOS models have no predictor (doc/failures.rst). The corners of this
-* source, every 0.5 ns from 16 to 46 ns after each rising VCAL edge and from 14 to 36 ns after each
-* falling one, are breakpoints, where ngspice shortens the step and drops the order. It loads nothing but
-* 1 GOhm and is no part of the channel.
-vstep step 0 pwl(0 0 16n 0 16.5n 1 17n 0 17.5n 1 18n 0 18.5n 1 19n 0 19.5n 1 20n 0 20.5n 1 21n 0 21.5n 1
-+ 22n 0 22.5n 1 23n 0 23.5n 1 24n 0 24.5n 1 25n 0 25.5n 1 26n 0 26.5n 1 27n 0 27.5n 1 28n 0 28.5n 1
-+ 29n 0 29.5n 1 30n 0 30.5n 1 31n 0 31.5n 1 32n 0 32.5n 1 33n 0 33.5n 1 34n 0 34.5n 1 35n 0 35.5n 1
-+ 36n 0 36.5n 1 37n 0 37.5n 1 38n 0 38.5n 1 39n 0 39.5n 1 40n 0 40.5n 1 41n 0 41.5n 1 42n 0 42.5n 1
-+ 43n 0 43.5n 1 44n 0 44.5n 1 45n 0 45.5n 1 46n 0 264n 0 264.5n 1 265n 0 265.5n 1 266n 0 266.5n 1 267n 0
-+ 267.5n 1 268n 0 268.5n 1 269n 0 269.5n 1 270n 0 270.5n 1 271n 0 271.5n 1 272n 0 272.5n 1 273n 0
-+ 273.5n 1 274n 0 274.5n 1 275n 0 275.5n 1 276n 0 276.5n 1 277n 0 277.5n 1 278n 0 278.5n 1 279n 0
-+ 279.5n 1 280n 0 280.5n 1 281n 0 281.5n 1 282n 0 282.5n 1 283n 0 283.5n 1 284n 0 284.5n 1 285n 0
-+ 285.5n 1 286n 0 500n 0) r=0 td=1u
+* source, written by the control section every 0.5 ns from 16 to 46 ns after each rising VCAL edge and
+* from 14 to 36 ns after each falling one, and every 1 ns over the VDDD ramp, are breakpoints, where
+* ngspice shortens the step and drops the order. It loads nothing but 1 GOhm and is no part of the
+* channel.
+vstep step 0 pwl(0 0 1 0)
 rstep step 0 1g
 
-* With the extracted core, the operating point at ss failed gmin and source stepping and then the transient
-* fallback. Gmin stepping from the start (noopiter) with up to 1000 Newton steps a stage (itl2) finds it.
-.options method=gear reltol=1e-3 itl1=5000 itl2=1000 noopiter
+* The operating point comes from plain Newton steps from the fixture's starting guesses, so gmin and
+* source stepping are off, and the post-processing refuses a log that shows any.
+.options method=gear reltol=1e-3 itl1=500 gminsteps=0 srcsteps=0
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xch.xfront.out) v(ibias) v(ikrum) v(clk) v(sout)
 
-* threshold at the corner: exactly 450 e- from the sensor, VTH = baseline + peak
-tran 2n 0.9u
-meas tran base find v(xch.xfront.out) at=190n
-meas tran peak max v(xch.xfront.out) from=200n to=0.9u
-let vth_cal = peak
-let cal_peak_mv = 1000*(peak - base)
-echo "vth_v = $&vth_cal"
-echo "cal_peak_mv = $&cal_peak_mv"
-set vth_value = "$&vth_cal"
+* breakpoint windows: the VDDD ramp, then after each of 65 rising and 64 falling VCAL edges
+let comb_window = vector(130)
+let comb_pulse = floor((comb_window - 1)/2)
+let comb_falling = comb_window - 1 - 2*comb_pulse
+let comb_start = 1u + comb_pulse*500n + comb_falling*264n + (1 - comb_falling)*16n
+let comb_stop = comb_start + 30n - comb_falling*8n
+let comb_spacing = comb_start*0 + 0.5n
+let comb_start[0] = 20n
+let comb_stop[0] = 120n
+let comb_spacing[0] = 1n
+source benches/breakpoint_comb.ctl
+alter @vstep[pwl] = comb
 
-alterparam qcal=0
-alterparam vthr=$vth_value
-reset
-
-* frame, 10 ns largest step outside the windows of vstep
+* one run, 10 ns largest step outside the windows of vstep, stopped while the threshold is set
+stop when time > 0.95u
 tran 10n 34.05u
+source benches/threshold_calibration.ctl
+delete all
+resume
+
+* operating point and frame
 meas tran ib0 find v(ibias) at=0
 meas tran ib1 find v(ibias) at=1u
 meas tran ik0 find v(ikrum) at=0

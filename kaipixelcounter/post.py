@@ -16,6 +16,9 @@ OP_LIMIT_MV = 1.0
 # VTH in the frame against the calibrated value
 VTH_LIMIT_MV = 1.0
 
+# ngspice notes of an operating point found by stepping or by a transient, not by Newton steps alone
+STEPPING_NOTES = ("gmin stepping", "source stepping", "Transient op")
+
 
 def window(columns, start, stop=None):
     """The columns between two times."""
@@ -105,6 +108,12 @@ def check_threshold(log_text, limit_mv=VTH_LIMIT_MV):
         raise ReadoutError(f"vth_error_mv = {error}: VTH in the frame is not the calibrated one")
 
 
+def check_newton(log_text):
+    for line in log_text.splitlines():
+        if any(note in line for note in STEPPING_NOTES):
+            raise ReadoutError(f"the operating point was not found by Newton steps alone: {line.strip()}")
+
+
 def check_operating_point(log_text, limit_mv=OP_LIMIT_MV):
     for name, delta in op_deltas(log_text).items():
         if not delta <= limit_mv:
@@ -132,6 +141,7 @@ def main(argv=None):
     try:
         with open(os.path.join(args.folder, "run.log")) as log:
             log_text = log.read()
+        check_newton(log_text)
         check_operating_point(log_text)
         cpu_min, points = run_cost(log_text)
         print(f"cpu_min = {cpu_min:.1f}")

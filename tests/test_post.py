@@ -94,6 +94,21 @@ def test_operating_point_check():
         post.check_operating_point("op_ibias_mv = 0.01\nop_ikrum_mv = nan\n")
 
 
+def test_newton_check():
+    post.check_newton("Initial Transient Solution\nop_ibias_mv = 0.01\n")
+    for note in ("Note: Starting dynamic gmin stepping", "Note: Starting true gmin stepping",
+                 "Note: Starting source stepping", "Note: Transient op started"):
+        with pytest.raises(ReadoutError):
+            post.check_newton(f"Doing analysis at TEMP = 27.000000\n{note}\nop_ibias_mv = 0.01\n")
+
+
+def test_quiet_main_fails_after_gmin_stepping(tmp_path):
+    write_quiet(tmp_path, 1001)
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\n" + log.read_text())
+    assert quiet_main(tmp_path, 1) == 1
+
+
 def test_main_fails_without_files(tmp_path):
     assert post.main(["channel", "--read-after", "1e-6", "--folder", str(tmp_path)]) == 1
     (tmp_path / "run.log").write_text("op_ibias_mv = 0\nop_ikrum_mv = 0\n")
