@@ -6,7 +6,6 @@ kaipixelcounter quiet: no charge, threshold at 450 e-, the other counter shiftin
 .include $ROOT/benches/channel_pins.inc
 
 .param qcal=450
-.param vthr=0.7
 .param ikrum_a=3n
 
 * no injection: VCAL rests at 0 V and TEST stays low
@@ -17,28 +16,20 @@ rtest test 0 100
 * The same charge of the other sign follows 150 ns later, as a VCAL return edge would, so that HIT falls
 * at a placed time at every corner and not on the reset's slow decay, which at ss ends it 237 ns after.
 isensorhit in 0 pulse(0 53.06n 1.5u 0.1n 0.1n 4.9n 1)
-isensorback 0 in pulse(0 53.06n 1.65u 0.1n 0.1n 4.9n 1)
+isensorhitback 0 in pulse(0 53.06n 1.65u 0.1n 0.1n 4.9n 1)
 
-* Breakpoints where HIT can switch: corners every 0.5 ns from 14 to 46 ns after each charge. Without short
-* steps on the HIT edges the whole channel stops with a time step too small (doc/failures.rst). A pulse
-* train does not serve here, since ngspice sets a breakpoint only at its first corner. The source
-* drives 1 GOhm only.
-vcomb comb 0 pwl(0 0 1514n 0 1514.5n 1 1515n 0 1515.5n 1 1516n 0 1516.5n 1 1517n 0 1517.5n 1 1518n 0
-+ 1518.5n 1 1519n 0 1519.5n 1 1520n 0 1520.5n 1 1521n 0 1521.5n 1 1522n 0 1522.5n 1 1523n 0 1523.5n 1
-+ 1524n 0 1524.5n 1 1525n 0 1525.5n 1 1526n 0 1526.5n 1 1527n 0 1527.5n 1 1528n 0 1528.5n 1 1529n 0
-+ 1529.5n 1 1530n 0 1530.5n 1 1531n 0 1531.5n 1 1532n 0 1532.5n 1 1533n 0 1533.5n 1 1534n 0 1534.5n 1
-+ 1535n 0 1535.5n 1 1536n 0 1536.5n 1 1537n 0 1537.5n 1 1538n 0 1538.5n 1 1539n 0 1539.5n 1 1540n 0
-+ 1540.5n 1 1541n 0 1541.5n 1 1542n 0 1542.5n 1 1543n 0 1543.5n 1 1544n 0 1544.5n 1 1545n 0 1545.5n 1
-+ 1546n 0 1664n 0 1664.5n 1 1665n 0 1665.5n 1 1666n 0 1666.5n 1 1667n 0 1667.5n 1 1668n 0 1668.5n 1
-+ 1669n 0 1669.5n 1 1670n 0 1670.5n 1 1671n 0 1671.5n 1 1672n 0 1672.5n 1 1673n 0 1673.5n 1 1674n 0
-+ 1674.5n 1 1675n 0 1675.5n 1 1676n 0 1676.5n 1 1677n 0 1677.5n 1 1678n 0 1678.5n 1 1679n 0 1679.5n 1
-+ 1680n 0 1680.5n 1 1681n 0 1681.5n 1 1682n 0 1682.5n 1 1683n 0 1683.5n 1 1684n 0 1684.5n 1 1685n 0
-+ 1685.5n 1 1686n 0 1686.5n 1 1687n 0 1687.5n 1 1688n 0 1688.5n 1 1689n 0 1689.5n 1 1690n 0 1690.5n 1
-+ 1691n 0 1691.5n 1 1692n 0 1692.5n 1 1693n 0 1693.5n 1 1694n 0 1694.5n 1 1695n 0 1695.5n 1 1696n 0)
+* Breakpoints where the logic switches, written by the control section: corners every 2 ns over the
+* VDDD ramp, every 0.5 ns for 8 ns after each SEL edge and from 14 to 46 ns after each charge of the
+* real hit, and every 0.2 ns from 0.2 to 1 ns after each CLK edge. Without short steps there the whole
+* channel stops with a time step too small (doc/failures.rst). Each source drives 1 GOhm only.
+vcomb comb 0 pwl(0 0 1 0)
 rcomb comb 0 1g
+vclockcomb clock_comb 0 pwl(0 0 1 0)
+rclockcomb clock_comb 0 1g
 
 * CLK: after the calibration window, 15 clocks preload the counting counter, 60 clocks (4 words) shift
-* the other one once OUT has settled from the hit, 15 clocks read back. Each 50 MHz clock costs about 6 s of CPU on the kit's cells.
+* the other one once OUT has settled from the hit, 15 clocks read back. Each 50 MHz clock costs about 90
+* time points.
 * The bursts are sources in series, each adding to the one below.
 vclk1 clk_a 0 pulse(0 {vddd} 1.1u 0.2n 0.2n 9.8n 20n 15)
 vclk2 clk_b clk_a pulse(0 {vddd} 2.6u 0.2n 0.2n 9.8n 20n 60)
@@ -63,32 +54,53 @@ rsel sel_src sel 100
 vrst rst_src 0 pulse(0 {vddd} 1u 0.2n 0.2n 1 2)
 rrst rst_src rst_n 100
 
-* With the extracted core, the operating point at ss failed gmin and source stepping and then the transient
-* fallback. Gmin stepping from the start (noopiter) with up to 1000 Newton steps a stage (itl2) finds it.
-.options method=gear reltol=1e-3 itl1=5000 itl2=1000 noopiter
+* The operating point comes from plain Newton steps from the fixture's starting guesses, so gmin and
+* source stepping are off, and the post-processing refuses a log that shows any.
+* chgtol=1e-12 lets the step grow once the bond's ring after a clock edge has died down. With the
+* default 1e-14 a clock cycle took 240 time points, two thirds of them in that ring, against 90 now.
+* The count and the calibration do not move with it; OUT's largest excursion reads up to 0.6 mV
+* lower than at the default (doc/failures.rst).
+.options method=gear reltol=1e-3 chgtol=1e-12 itl1=500 gminsteps=0 srcsteps=0
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xch.xfront.out) v(ibias) v(ikrum) v(supa) i(vsupa) v(clk) v(sout) v(sin) v(vth) v(vss)
 
-* threshold at the corner: exactly 450 e- from the sensor, VTH = baseline + peak
-tran 2n 0.9u
-meas tran base find v(xch.xfront.out) at=190n
-meas tran peak max v(xch.xfront.out) from=200n to=0.9u
-let vth_cal = peak
-let cal_peak_mv = 1000*(peak - base)
-echo "vth_v = $&vth_cal"
-echo "cal_peak_mv = $&cal_peak_mv"
-set vth_value = "$&vth_cal"
-set base_value = "$&base"
+* breakpoint windows: the VDDD ramp, the SEL edges and each charge of the real hit
+let comb_start = vector(5)
+let comb_start[0] = 20n
+let comb_start[1] = 1450n
+let comb_start[2] = 1514n
+let comb_start[3] = 1664n
+let comb_start[4] = 3900n
+let comb_stop = comb_start + 32n
+let comb_stop[0] = 120n
+let comb_stop[1] = 1458n
+let comb_stop[4] = 3908n
+let comb_spacing = comb_start*0 + 0.5n
+let comb_spacing[0] = 2n
+source benches/breakpoint_comb.ctl
+alter @vcomb[pwl] = comb
 
-alterparam qcal=0
-alterparam vthr=$vth_value
-reset
+* breakpoint windows after each edge of the 15, 60 and 15 clocks from 1.1, 2.6 and 4 us
+let clock_edge = vector(180)
+let clock = floor(clock_edge/2)
+let comb_start = 1.1u + clock*20n + (clock ge 15)*1.2u + (clock ge 75)*0.2u
+let comb_start = comb_start + (clock_edge - 2*clock)*10n + 0.2n
+let comb_stop = comb_start + 0.8n
+let comb_spacing = comb_start*0 + 0.2n
+source benches/breakpoint_comb.ctl
+alter @vclockcomb[pwl] = comb
 
-* frame
+* one run, stopped while the threshold is set
+stop when time > 0.95u
 tran 5n 4.35u
+source benches/threshold_calibration.ctl
+delete all
+resume
+
+* operating point and frame
 meas tran ib0 find v(ibias) at=0
 meas tran ib1 find v(ibias) at=1u
 meas tran ik0 find v(ikrum) at=0
@@ -98,12 +110,15 @@ let op_ikrum_mv = 1000*abs(ik1 - ik0)
 echo "op_ibias_mv = $&op_ibias_mv"
 echo "op_ikrum_mv = $&op_ikrum_mv"
 
-* analog power: VDDA at the bench source plus each bench current at its pin
+* analog power: VDDA at the bench source plus each bench current at its pin, with no clock running
+* While the counter shifts, the average of the VDDA current moves by up to 3% with the solver's charge
+* tolerance, since it holds the bond's ring after each clock edge. Between the hit and the shifting it
+* stays within 0.01%, and it lies within 0.3% of the shifting window's figure at the default tolerance.
 let p_vdda = -i(vsupa)*v(supa)
-meas tran pa avg p_vdda from=2.6u to=3.8u
-meas tran vib avg v(ibias) from=2.6u to=3.8u
-meas tran vik avg v(ikrum) from=2.6u to=3.8u
-let analog_uw = 1e6*(pa + 1u*vib + 3n*vik)
+meas tran pa avg p_vdda from=1.9u to=2.55u
+meas tran vib avg v(ibias) from=1.9u to=2.55u
+meas tran vik avg v(ikrum) from=1.9u to=2.55u
+let analog_uw = 1e6*(pa + @iibias[dc]*vib + @iikrum[dc]*vik)
 echo "analog_uw = $&analog_uw"
 
 * VTH in the frame against its calibration
