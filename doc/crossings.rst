@@ -84,6 +84,45 @@ at 0 and 70 C and at 1.08 and 1.32 V at each crossing; the table gives the worst
 Every row is met at every crossing, so no block needed mending and no crossing became a row of its own. The
 45 e- ENC stretch row is missed there as at the corners.
 
-Not run: the counter logic's shortest transistor bench (``sel_swap``, about 10 min of CPU a run) was not run
-at these crossings, and neither were the trim search and the whole-channel decks, which run at the three
-locked corners only.
+The counter logic's shortest transistor bench, ``sel_swap``, ran at the same four crossings in one run of
+``signoff sim crossings/crossings.toml sel_swap`` on 2026-12-23 at 08:41 to 08:54 UTC, on the design of
+commit ee25cf1 (the logic and its deck are unchanged since). It sweeps a hit over -0.3 to +0.3 ns of both
+SEL edges in 20 ps steps and reads each word back on SOUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold
+     - fast_hot_low
+     - fast_mos_slow_passives
+     - slow_mos_fast_passives
+   * - Words read as neither N nor N + 1 (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Steps in which both counters took the hit (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Steps run (at least 62)
+     - 62
+     - 62
+     - 62
+     - 62
+   * - Words on SOUT that differ from the flops (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Hits lost after a SEL edge, reported
+     - 29
+     - 31
+     - 31
+     - 29
+
+The lost hits are those that rise while SEL's delayed copy has not yet reached the counters, as the
+README's timing rules for SEL describe. Not run at the crossings: the trim search and the whole-channel
+decks, which run at the three locked corners only.
