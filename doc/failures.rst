@@ -280,6 +280,89 @@ Whole channel on the extracted core
    and was stopped; gmin stepping from the start (``noopiter``) with ``itl2=1000`` found the DC solution in
    61 s at ss, 32 s at tt and 27 s at ff, with OUT within 1 mV of VBL.
 
+Frame operating point by source stepping
+   On a clean clone the quiet deck at tt did not finish within its 30 min time-out, twice. Its frame's
+   operating point, taken after ``alterparam`` and ``reset`` with VTH a few mV above the baseline, failed
+   dynamic and true gmin stepping and took minutes of source stepping at tt (``signoff sim ... quiet``
+   at tt on commit ee25cf1: still in true gmin stepping 20 min into the run, 30 min time-out). Plain
+   Newton steps failed at every corner even with VTH parked at 0.7 V, for two reasons. From 0 V the
+   logic's delay chains drive Newton into NaN, since the kit's OSDI transistors have no step limiting:
+   seven sg13g2_dlygate4sd3_1 in a row fail alone, one converges in 12 steps. And the front end needs
+   a start near its rest state: nodesets from the tt state fail at ss. Nodesets on the logic's 86 nets,
+   at mid-rail or at their right levels, did not help; nodesets on all 648 logic nodes did, but those
+   would have to be computed for every logic netlist.
+
+   Fix: VDDD stays at 0 V through the operating point and comes up from 20 to 120 ns with RST_N low, so
+   the logic has nothing to solve and comes up into its reset state. The front end starts from its
+   rest state at ss rounded to 10 mV, from which Newton converges at tt, ss and ff (18 to 122 steps,
+   under 2 s, on a deck cut to its operating point). Each whole-channel deck is now one run: the
+   calibration charge comes at 600 ns and is taken back at 700 ns, the run stops at 0.95 us, VTH ramps
+   from its parked 0.7 V to the calibrated value from 0.96 to 1 us, and the run resumes, so there is no
+   second operating point and no re-parse. Gmin and source stepping are off, and ``post.py`` refuses a
+   log that shows either, or a transient operating point.
+
+   Two things came up on the way. With a 5 ns largest step the run stopped with a time step too small
+   at 56 ns (tt) and 58 ns (ss), while the logic came up, so the breakpoint comb has a window over the
+   ramp. And the ramp moves chip ground by 0.5 mV and OUT by 8 mV, and OUT is within 0.5 mV of its rest
+   again only after 400 ns. With the calibration charge at 200 ns the baseline read 8 mV low and VTH
+   came out 4 mV low, so the charge now comes at 600 ns, and VTH agrees with the former two-run deck
+   within 0.13 mV at tt. Run by ``signoff sim ... quiet`` and ``... channel`` at tt, ss and ff on this
+   deck: the quiet deck counts 0 with its real hit counted at each corner, in 880, 928 and 899 s of CPU
+   (33,698, 34,233 and 34,895 time points), and the channel counts 64 at each corner in 1562, 1585 and
+   1667 s (59,643, 59,041 and 61,688 points).
+
+Breakpoint combs written by the deck
+   The combs were typed out as PWL lists of a hundred corners or more. They are now written by
+   ``benches/breakpoint_comb.ctl`` from a list of windows and set with ``alter @source[pwl]``. That file
+   must begin with ``*ng_script``: without it ``source`` loads it as a circuit of its own, and the deck's
+   ``alter`` and ``tran`` then ran on an empty circuit. ngspice also takes a vector of one element as a
+   scalar, so the script wants two windows or more. A pulse train with a 20 ns period, checked alone,
+   does get a breakpoint at every corner in this ngspice, so the CLK edges are breakpoints; the former
+   note that only the first corner of a train is one came from a 1 ns train.
+
+Clock cycles of the quiet deck
+   After the operating point was mended, a 50 MHz clock cycle still took about 240 time points, 55 in
+   the nanosecond after each edge and the rest in the ring of the bonds, which the step control follows
+   for some 8 ns. On a 1.45 us cut at tt (15 preload clocks), points a clock cycle:
+
+   ==============================================================  ============================
+   variant                                                         points a clock cycle
+   ==============================================================  ============================
+   as above                                                        237
+   half of VDDD's and VDDA's decoupling behind 14 and 20 Ohm       194
+   three quarters of VDDD's decoupling behind 21 Ohm               stops at 1.22 us, a CLK edge
+   chgtol=1e-13                                                    stops at 1.26 us, a CLK edge
+   windows of 0.2 ns corners from 0.2 to 1 ns after each CLK edge  264
+   the same windows with chgtol=3e-14, 1e-13 and 1e-12             192, 158 and 90
+   ==============================================================  ============================
+
+   Once the ring no longer holds the step short, a long step lands on a clock edge, where the flops
+   switch 0.1 to 0.3 ns after CLK, and the run stops, as it did at HIT edges. Damping does not lower
+   chip ground's first swing (4.8 to 5.0 mV in every variant), so it buys only points and was not taken.
+   The quiet deck now has the clock windows and chgtol=1e-12. The whole deck with them stopped at the SEL
+   edge at 1.45 us at tt and ss, where the seven delay cells switch, so each SEL edge has a window of
+   0.5 ns corners for 8 ns. The looser tolerance also moved the average of the VDDA current over the
+   shifting window (15.68, 15.54 and 15.14 uW at chgtol 1e-14, 1e-13 and 1e-12 on a 2.9 us cut at tt),
+   while between the hit and the shifting it reads 15.72 uW at all three, so the analog power is now
+   taken there. Whole deck, ``signoff sim ... quiet`` at tt, ss and ff:
+
+   ==========================  ==================  ==================  ==================
+   chgtol                      tt                  ss                  ff
+   ==========================  ==================  ==================  ==================
+   1e-14, no clock window      33,698 pts, 880 s   34,233 pts, 928 s   34,895 pts, 899 s
+   1e-13, clock windows        20,725 pts, 577 s   19,391 pts, 570 s   23,989 pts, 652 s
+   1e-12, clock windows        11,348 pts, 352 s   10,816 pts, 343 s   12,339 pts, 369 s
+   ==========================  ==================  ==================  ==================
+
+   Every run counts 0 with the real hit counted and no pattern error. OUT's largest excursion while the
+   other counter shifts reads 2.33, 2.08 and 4.53 mV at 1e-14, 2.32, 1.86 and 4.18 mV at 1e-13 and 2.17,
+   1.46 and 4.24 mV at 1e-12, so the threshold margin reads up to 5 e- more at the looser tolerances
+   (390 to 426 e- at 1e-14). The deck keeps 1e-12. Run again at tt with its step control tightened
+   (chgtol at the default 1e-14, a 2.5 ns largest step and every comb spacing halved), it counted 0 with
+   the real hit counted and no pattern error, in 887 s and 39,667 points, with OUT's largest excursion
+   at 2.53 mV, chip ground's at 5.13 mV, a margin of 414 e- and the analog power at 15.95 uW (420 e- and
+   15.95 uW in the deck as it stands).
+
 Layout
 ------
 
