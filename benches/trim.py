@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -43,64 +44,7 @@ ATTEMPTS = 6
 STEP_RETRIES = 2
 FAILURES = ("error", "transient op started", "timestep too small")
 
-DECK = """trim search of one front-end sample
-.include {header}
-.include {netlist}
-{core}.include {root}/cells/front_end.sp
-
-* supplies through the bond models
-vsupply supply 0 {{vdd}}
-lvdda supply vdda_bond 1n
-rvdda vdda_bond vdda 2
-lgnd vss gnd_bond 1n
-rgnd gnd_bond 0 2
-rpvdda supply vdda_bond 1k
-rpgnd vss gnd_bond 1k
-
-* bench currents, 100 GOhm and 1 pF at each pin
-iibias 0 ibias 1u
-ribias ibias 0 100G
-cibias ibias 0 1p
-iikrum ikrum 0 3n
-rikrum ikrum 0 100G
-cikrum ikrum 0 1p
-
-* bench voltages through 1 kOhm
-vblsource vbl_source 0 {vbl}
-rbl vbl_source vbl 1k
-vthsource vth_source 0 pwl(0 {park} 1 {park})
-rth vth_source vth 1k
-
-* sensor with a 450 e- pulse (72.1 aC in 5 ns), switched off for the ramps
-csensor in 0 50f
-isensor in 0 pulse(0 {pulse_a} 200n 0.1n 0.1n 4.9n 1)
-
-* test off, VCAL at rest
-vcal vcal_source 0 0
-rcal vcal_source vcal 50
-vtest test_source 0 0
-rtest test_source test 100
-vtestn test_n_source 0 {{vddd}}
-rtestn test_n_source test_n 100
-
-* trim bits, code 16 at the operating point
-{trim_sources}
-
-xfront in vcal vth vbl ibias ikrum test test_n trim0 trim1 trim2 trim3 trim4 hit vdda vss front_end
-chit hit vss 5f
-
-* At ss the core's operating point fails gmin and source stepping and falls back to a short pseudo-transient
-* that leaves OUT 30 mV off its DC value. A 1 TOhm shunt on every node (under 1 pA, against the 1.5 nA of the
-* reset) and more Newton steps let it converge. With the thick-oxide slow mirror, gmin stepping at ss needs
-* more than the default 100 Newton steps a stage (itl2).
-.options method=gear reltol=1e-4 itl1=5000 itl2=1000 rshunt=1e12
-{nodesets}
-.control
-set num_threads=1
-set wr_singlescale
-.endc
-.end
-"""
+DECK = ROOT / "benches" / "trim_sample.sp"
 
 
 class StepFailure(RuntimeError):
@@ -273,10 +217,12 @@ def main():
         f"rtrim{bit} trim{bit}_source trim{bit} 100" for bit in range(5))
 
     def write_deck(name, header_path, seeds=""):
+        """The deck file copied to the run folder, with the include that it reads at start."""
+        (workdir / "sample.inc").write_text(
+            f".include {header_path}\n.include {netlist}\n{core}.include {ROOT}/cells/front_end.sp\n\n"
+            f"* trim bits, code 16 at the operating point\n{trim_sources}\n\n{seeds}\n")
         deck = workdir / name
-        deck.write_text(DECK.format(
-            header=header_path, netlist=netlist, core=core, root=ROOT, vbl=VBL, park=PARK_V,
-            pulse_a=f"{PULSE_A:.6e}", trim_sources=trim_sources, nodesets=seeds))
+        shutil.copyfile(DECK, deck)
         return deck
 
     # operating point of the corner
