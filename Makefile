@@ -8,6 +8,7 @@ all: logic
 
 include rtl/logic.mk
 include layout/core.mk
+include flow/flow.mk
 
 # whole channel at typical, count read back through the serial chain
 typ: logic

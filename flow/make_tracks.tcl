@@ -1,0 +1,5 @@
+# Metal1 to Metal5 on the cells' grid (0.48 um sites, 0.42 um pin pitch in y), which the platform's own
+# tracks miss
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}

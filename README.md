@@ -63,7 +63,10 @@ reported from `signoff sim` runs of the same design at 00:25 to 00:45 UTC.
 | shifts when readout starts during a hit (project row) | exactly 15 | 15 | met |
 | charge gain of the core alone, `signoff/core.toml` | at least 60 uV/e- | 70.9, 65.8 and 75.6 uV/e- at tt, ss and ff | met |
 | 1656 e- gain over 450 e- gain (reported) | | 0.941 to 0.972 at 1.08 V, 0.977 to 0.996 at 1.32 V | open |
-| model agreement, logic bench, flow | | not built yet | open |
+| model agreement, logic bench | | not built yet | open |
+| stock OpenROAD flow, route violations | exactly 0 | 0 | met |
+| setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.380 and 0.499 ns | met |
+| setup and hold slack at the fast corner, 5% derate | at least 0 ns | 1.671 and 0.150 ns | met |
 
 The ENC is referred to the charge gain at 450 e-, the threshold, which is what an S-curve there measures.
 The discriminator fires 17.1 to 22.9 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
@@ -71,6 +74,12 @@ at the calibrated VTH is 479 to 496 e- (`firing` bench), so an S-curve finds its
 threshold that the trim search trims. The quiet deck sends one real hit before the shifting, which must
 count, and reads chip ground within 2.7 to 8.4 mV of bench ground and OUT within 2.0 to 4.4 mV of its
 baseline while the other counter shifts, which leaves 392 to 420 e- of the 450 e- threshold.
+
+The flow rows come from `signoff sim signoff/kaipixelcounter.toml flow` on the RTL of commit 81f2908. The
+routed block is timed at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners on the
+flow's own extraction. The tightest setup paths start at SEL, through its seven delay cells into a shift
+clock gate at the slow corner and through the SOUT mux at the fast one. The tightest hold path is the LFSR
+feedback into a counter's first flop at the fast corner.
 
 Each whole-channel deck carries a source of breakpoints that loads nothing, with a corner every 0.5 ns
 wherever HIT can switch (doc/failures.rst gives every variant tried). CPU time of one thread, as each
@@ -97,10 +106,15 @@ synthesised logic alone on transistors. `make core` draws the core, writes `buil
 `signoff run signoff/core.toml` (DRC, LVS, extraction and the charge gain of the core alone). `make
 crossings` runs the short benches at the crossings of `crossings/crossings.toml`, outside CI.
 
-The project needs ngspice, Yosys, Icarus Verilog, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy and pytest, and `signoff`, the sign-off tool that judges every bench against the
-specification's limits (`signoff help` explains it). Only a run whose last line reads `SIGNOFF PASS` is
-signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, and CI prints that list.
+`make flow` takes the counter logic of `LOGIC_RTL` (rtl/logic.mk) through the kit's stock OpenROAD flow in
+`build/flow` and prints the route violations and the worst setup and hold slack at the slow and fast
+corners. `flow/pixel_logic.sdc` holds the constraints, with the reason for each exception.
+
+The project needs ngspice, Yosys, Icarus Verilog, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`,
+the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off
+tool that judges every bench against the specification's limits (`signoff help` explains it). Only a run
+whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is
+`SIGNOFF OPEN`, and CI prints that list.
 `.ci/run` installs the Python packages and runs `make check`.
 
 ## Channel pins
