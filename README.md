@@ -110,6 +110,19 @@ crossings` runs the short benches at the crossings of `crossings/crossings.toml`
 `build/flow` and prints the route violations and the worst setup and hold slack at the slow and fast
 corners. `flow/pixel_logic.sdc` holds the constraints, with the reason for each exception.
 
+`python -m kaipixelcounter.trim` gives the tester each pixel's 5-bit trim code. It reads a list of untrimmed
+thresholds, one pixel a line in e-, with the trim step given by `--step`, or the trim bench's output, which
+carries each sample's measured step. A code that would lie outside 0 to 31 is clamped and flagged.
+
+```
+$ python -m kaipixelcounter.trim tests/cases/trim_known.txt --step 23.1
+pixel  untrimmed_e  step_e  code   bits  trimmed_e
+    0       519.30   23.10    19  10011     450.00
+    1       450.00   23.10    16  10000     450.00
+pixels = 2
+clamped = 0
+```
+
 The project needs ngspice, Yosys, Icarus Verilog, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`,
 the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off
 tool that judges every bench against the specification's limits (`signoff help` explains it). Only a run
