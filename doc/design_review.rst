@@ -6,7 +6,8 @@ limits and the tool notes in hand. They worked cases by hand and with small inte
 equations, and reported each fault together with the case that shows it. Each finding was fixed in the plan
 before the first circuit was drawn, and no limit of the specification was eased. A second reading of the
 plan later added the cases R2-1 and R2-2, which were checked by simulation on the first cut. The review of
-the first cut, which ran the whole channel and read every cell, bench and the logic, added R3-1 to R3-10.
+the first cut, which ran the whole channel and read every cell, bench and the logic, added R3-1 to R3-10,
+and the review of the drawn core in the channel added R4-1 to R4-4, of which R4-4 is taken up so far.
 
 The last column gives the state with the run that gave it. The core (amplifier, reset and injection) is
 drawn and every bench simulates its extraction; the other blocks are schematics with estimated wire
@@ -166,10 +167,10 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
        quiet decks, and a 65th VCAL edge so that no HIT edge falls by the reset's own decay.
      - ``typ_count``, ``count_64`` and ``no_false_hits`` at tt, ss and ff; a tightened rerun of each deck
        at tt
-     - Open at tt: on the extracted core the channel counted 64 at ss and ff in ``.ci/run`` (00:48 to 01:51
-       UTC, commit 8d319dc), but its tt frame had not finished at the 60 min time-out, now 90 min and not
-       rerun. The quiet deck gives 0 counts at tt, ss and ff in the same run, and also with its step
-       control tightened at tt on the schematic core (0 counts, 33,415 against 32,683 time points).
+     - Met: on the extracted core the channel counts 64 and the quiet deck 0 at tt, ss and ff in ``.ci/run``
+       on commit 81f2908 (09:00 to 09:29 UTC). Tightened at tt, the channel deck (a 0.25 ns comb, a 5 ns
+       largest step) counted 64 in 89,390 time points against 59,643, and the quiet deck (default chgtol,
+       a 2.5 ns largest step, every comb spacing halved) counted 0 in 39,667 against 11,348.
    * - R3-2
      - The supply network rings: each clock edge excites 1 nH against 20 pF at about 1.1 GHz with a Q near
        3.5, the simulator follows every ring, and chip ground moves by 2.7 mV at a counter clock edge.
@@ -178,9 +179,11 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
        margin left to the 450 e- threshold.
      - ``quiet`` prints gnd_excursion_mv, out_excursion_mv and threshold_margin_e at every corner
      - Weighed and not taken: with rsil in series with each decoupling MIM the quiet frame stopped at
-       1.26 us at tt. Undamped, chip ground stays within 4.9, 2.7 and 8.4 mV of bench ground at tt, ss and
-       ff while the other counter shifts, and OUT within 2.6, 2.0 and 4.4 mV of its baseline, which leaves
-       414, 420 and 392 e- of the 450 e- threshold (quiet bench in the same ``.ci/run``).
+       1.26 us at tt, and on cuts with three quarters of VDDD's decoupling damped the step grew onto a CLK
+       edge and stopped, while chip ground's first swing stayed at 4.8 to 5.0 mV (doc/failures.rst).
+       Undamped, chip ground stays within 4.7, 2.9 and 8.0 mV of bench ground at tt, ss and ff while the
+       other counter shifts, and OUT within 2.2, 1.5 and 4.2 mV of its baseline, which leaves 420, 428 and
+       394 e- of the 450 e- threshold (quiet bench in ``.ci/run`` on commit 81f2908).
    * - R3-3
      - The trim search swept VTH by DC through the discriminator's hysteresis fold, and 3 of 90 samples
        failed to converge there. It also trimmed toward VBL + 450 x 73 uV, about 130 e- at ff, where the
@@ -251,6 +254,19 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Windows of short steps only where HIT can switch, one shifted word in the channel deck, four in the
        quiet deck.
      - ``.ci/run`` prints its time; each whole-channel bench prints its CPU time through signoff
-     - Open: ``.ci/run`` took 63 min. The channel frame took 31.6 and 27.3 min of CPU at ss and ff and did
-       not finish in 60 min at tt; the quiet frame took 23.4, 13.8 and 13.8 min, against the plan's 20 and
-       10 min.
+     - Open: ``.ci/run`` on commit 81f2908 took 28.8 min on 8 cores. The channel deck took 27.2, 26.3 and
+       27.0 min of CPU at tt, ss and ff against the plan's 20 min, and the quiet deck 7.0, 6.9 and 7.6 min
+       against 10 min (see R4-4).
+   * - R4-4
+     - On a clean clone the quiet deck at tt did not finish inside its 30 min time-out, twice. The frame's
+       operating point, taken a second time with VTH a few mV above the baseline, failed gmin stepping and
+       took minutes of source stepping, and the channel frame took 35 to 76 min.
+     - Fails CI
+     - Each whole-channel deck is one run whose operating point comes from Newton steps alone: VDDD is 0 V
+       through it and comes up in the transient, the front end starts from its rest state at ss, VTH is
+       parked and moved once the run has stopped after the calibration charge. The quiet deck has breakpoint
+       windows after each CLK and SEL edge and chgtol=1e-12, so a clock cycle takes 90 time points instead
+       of 240. ``post.py`` refuses a log that shows gmin or source stepping.
+     - ``.ci/run`` prints its time; each whole-channel bench prints its CPU and time points
+     - Quiet deck met: 6.9 to 7.6 min at each corner. Channel deck open: 26.3 to 27.2 min against 20 min,
+       most of its points in the 0.5 ns combs (``.ci/run`` on commit 81f2908).

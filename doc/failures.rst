@@ -309,7 +309,9 @@ Frame operating point by source stepping
    within 0.13 mV at tt. Run by ``signoff sim ... quiet`` and ``... channel`` at tt, ss and ff on this
    deck: the quiet deck counts 0 with its real hit counted at each corner, in 880, 928 and 899 s of CPU
    (33,698, 34,233 and 34,895 time points), and the channel counts 64 at each corner in 1562, 1585 and
-   1667 s (59,643, 59,041 and 61,688 points).
+   1667 s (59,643, 59,041 and 61,688 points). The channel deck with its step control tightened (a 5 ns
+   largest step, a 0.25 ns comb and a 0.5 ns one over the ramp) also counted 64 at tt, in 2245 s and
+   89,390 points.
 
 Breakpoint combs written by the deck
    The combs were typed out as PWL lists of a hundred corners or more. They are now written by

@@ -36,12 +36,10 @@ thick-oxide region between dummies.
 
 Figures are from the extracted core in the channel, over the corners tt (1.20 V, 27 C), ss (1.08 V, 0 C)
 and ff (1.32 V, 70 C), each also at 0 and 70 C and at 1.08 and 1.32 V where the row asks for it. They come
-from the `signoff run signoff/kaipixelcounter.toml` inside `.ci/run` on a clean clone of commit 8d319dc
-(2026-12-23, 00:48 to 01:51 UTC), which ended SIGNOFF FAIL. The channel frame at tt had not finished at
-its 60 min time-out, and the four SEL-swap rows were refused because their deck never uses {vdd}. The
-time-out is now 90 min and the rows say that the logic deck has VDDD only, but neither change has been
-rerun. The SEL-swap figures come from `signoff sim ... sel_swap` at each corner, and the figures marked as
-reported from `signoff sim` runs of the same design at 00:25 to 00:45 UTC.
+from the `signoff run signoff/kaipixelcounter.toml` inside `.ci/run` on a clean clone of commit 81f2908
+(2026-12-23, 09:00 to 09:29 UTC), which ended SIGNOFF OPEN with every row met that is not in
+`signoff/pending`. The SEL-swap rows at the crossings come from `signoff sim crossings/crossings.toml
+sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on the RTL of the same commit.
 
 | row | limit | result | state |
 |---|---|---|---|
@@ -52,14 +50,14 @@ reported from `signoff sim` runs of the same design at 00:25 to 00:45 UTC.
 | amplifier phase margin | at least 60 deg | 86.0 to 92.5 deg | met |
 | booster phase margin | at least 60 deg | 73.2 to 75.0 deg | met |
 | start-up to 2 mV | at most 1000 us | 49 to 118 us | met |
-| 64 counts after 64 pulses, tt and every corner | exactly 64 | 64 at ss and ff; no value at tt, where the frame had not finished at the 60 min time-out (now 90 min) | open at tt |
+| 64 counts after 64 pulses, tt and every corner | exactly 64 | 64 at tt, ss and ff | met |
 | no false hits while the other counter shifts | 0 counts | 0 at tt, ss and ff, with the one real hit counted at each | met |
-| analog power at tt | at most 20 uW | 16.1 uW | met |
-| threshold dispersion after trim, 30 samples | at most 35 e- rms | 7.0, 7.7 and 7.5 e- at tt, ss and ff (30 of 30 samples each) | met |
-| threshold dispersion before trim (reported) | | 83.5, 89.0 and 78.6 e- at tt, ss and ff | |
+| analog power at tt | at most 20 uW | 15.9 uW | met |
+| threshold dispersion after trim, 30 samples | at most 35 e- rms | 7.0 to 7.7 e- at tt, ss and ff (30 of 30 samples each) | met |
+| threshold dispersion before trim (reported) | | 78.6 to 89.0 e- at tt, ss and ff | |
 | baseline less VBL (project row) | within 5 mV | 0.33 to 2.4 mV below VBL | met |
 | Krummenacher tail and reset headroom (project row) | at least 100 mV | 141 mV and 420 mV at worst | met |
-| SEL swap: words corrupted, hit swept over both edges (project row) | 0 | 0 at tt, ss and ff, 62 steps each | met in `signoff sim` |
+| SEL swap: words corrupted, hit swept over both edges (project row) | 0 | 0 at tt, ss and ff and at the four crossings, 62 steps each | met |
 | shifts when readout starts during a hit (project row) | exactly 15 | 15 | met |
 | charge gain of the core alone, `signoff/core.toml` | at least 60 uV/e- | 70.9, 65.8 and 75.6 uV/e- at tt, ss and ff | met |
 | 1656 e- gain over 450 e- gain (reported) | | 0.941 to 0.972 at 1.08 V, 0.977 to 0.996 at 1.32 V | open |
@@ -72,8 +70,9 @@ The ENC is referred to the charge gain at 450 e-, the threshold, which is what a
 The discriminator fires 17.1 to 22.9 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
 at the calibrated VTH is 479 to 496 e- (`firing` bench), so an S-curve finds its 50% point above the static
 threshold that the trim search trims. The quiet deck sends one real hit before the shifting, which must
-count, and reads chip ground within 2.7 to 8.4 mV of bench ground and OUT within 2.0 to 4.4 mV of its
-baseline while the other counter shifts, which leaves 392 to 420 e- of the 450 e- threshold.
+count, and reads chip ground within 2.9 to 8.0 mV of bench ground and OUT within 1.5 to 4.2 mV of its
+baseline while the other counter shifts, which leaves 394 to 428 e- of the 450 e- threshold. Run with its
+step control tightened at tt, it reads OUT 0.35 mV further out and leaves 414 e- (doc/failures.rst).
 
 The flow rows come from `signoff sim signoff/kaipixelcounter.toml flow` on the RTL of commit 81f2908. The
 routed block is timed at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners on the
@@ -81,17 +80,21 @@ flow's own extraction. The tightest setup paths start at SEL, through its seven 
 clock gate at the slow corner and through the SOUT mux at the fast one. The tightest hold path is the LFSR
 feedback into a counter's first flop at the fast corner.
 
-Each whole-channel deck carries a source of breakpoints that loads nothing, with a corner every 0.5 ns
-wherever HIT can switch (doc/failures.rst gives every variant tried). CPU time of one thread, as each
-deck prints it through ngspice's `rusage`:
+Each whole-channel deck is one run. Its operating point comes from Newton steps alone, with VDDD held at
+0 V and VTH parked 100 mV above VBL. VDDD comes up from 20 to 120 ns with RST_N low, a 450 e- charge at
+600 ns calibrates the threshold, and the run stops at 0.95 us while VTH is moved to that value. Sources
+that load nothing, written by each deck, put breakpoints wherever the logic switches: every 0.5 ns where
+HIT can switch, every 1 or 2 ns over the VDDD ramp, and in the quiet deck after each CLK and SEL edge
+(doc/failures.rst gives every variant tried). CPU time of one thread, as each deck prints it through
+ngspice's `rusage`, in the same `.ci/run`:
 
 | deck | tt | ss | ff | plan |
 |---|---|---|---|---|
-| channel (34 us frame, 64 pulses, one shifted word) | not finished after 53 min of frame | 31.6 min | 27.3 min | 20 min |
-| quiet (4.35 us frame, 90 clocks) | 23.4 min | 13.8 min | 13.8 min | 10 min |
+| channel (34 us frame, 64 pulses, one shifted word) | 27.2 min, 59,643 points | 26.3 min, 59,041 points | 27.0 min, 61,688 points | 20 min |
+| quiet (4.35 us frame, 90 clocks) | 7.0 min, 11,348 points | 6.9 min, 10,816 points | 7.6 min, 12,339 points | 10 min |
 
-Both decks miss the plan's CPU budget at every corner, and `.ci/run` took 63 min on 8 cores against
-about 30. `signoff/pending` lists every open row with its reason.
+The channel deck misses the plan's 20 min at every corner, and `.ci/run` took 28.8 min on 8 cores (with
+other work on the machine) against about 30. `signoff/pending` lists every open row with its reason.
 
 ## Using it
 
@@ -134,13 +137,13 @@ whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff
 
 | pin | kind | in the benches |
 |---|---|---|
-| VDDA, VDDD | supplies, 1.08 to 1.32 V each, each through its own 1 nH and 2 Ohm bond | independent sources |
+| VDDA, VDDD | supplies, 1.08 to 1.32 V each, each through its own 1 nH and 2 Ohm bond | independent sources, except that the whole-channel decks hold VDDD at 0 V through the operating point and bring it up from 20 to 120 ns |
 | GND | one shared 1 nH and 2 Ohm bond for both domains | bench ground behind the bond |
 | IN | sensor node | 50 fF to bench ground and the sensor's current pulse |
 | IBIAS | bias current, 1 uA into the pin | current source with 100 GOhm and 1 pF at the pin |
 | IKRUM | reset current, 3 nA drawn out of the pin | current source with 100 GOhm and 1 pF at the pin |
 | VBL | baseline, 0.6 V | 1 kOhm source |
-| VTH | global threshold | 1 kOhm source, set at each corner from a 450 e- sensor pulse |
+| VTH | global threshold | 1 kOhm source, parked at 0.7 V through the operating point, then set at each corner from a 450 e- sensor pulse |
 | VCAL | injection step, rests at 0 V, 132.5 mV for 1656 e- | 50 Ohm, 1 ns edges |
 | TEST, CLK, SEL, RST_N, SIN, TRIM[4:0] | logic inputs on VDDD | 100 Ohm, 0.2 ns edges, CLK up to 50 MHz |
 | SOUT | serial output, most significant bit first | next pixel's input (a stdcell buffer) and 20 fF |
