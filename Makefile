@@ -8,6 +8,7 @@ all: logic
 
 include rtl/logic.mk
 include layout/core.mk
+include model/model.mk
 
 # whole channel at typical, count read back through the serial chain
 typ: logic
