@@ -1,7 +1,6 @@
 """Block runs on the extracted core at one corner, and the model parameters that they give."""
 
 import json
-import math
 import os
 from pathlib import Path
 
@@ -26,6 +25,8 @@ STEP_SPAN = 30e-3
 RISE_WINDOW = (2e-6, 15e-6)
 FALL_WINDOW = (17e-6, 36e-6)
 STEP_TIME = 40e-6
+NEAR_TIME = 44e-6
+NEAR_SPAN = 6e-3
 
 # noise source of the model: Gaussian values held for 5 ns, well above the amplifier's bandwidth
 NOISE_STEP = 5e-9
@@ -98,17 +99,18 @@ def held_input(corner, operating, fit):
 
 
 def discriminator(corner, vth):
-    """Rising and falling trip less VTH, and the delay to HIT for a 30 mV overdrive."""
+    """Rising and falling trip less VTH, and the delays to HIT for steps to 30 mV and 6 mV above VTH."""
     values = {"vth": f"{vth:.6f}", "below": f"{vth - STEP_SPAN:.6f}", "above": f"{vth + STEP_SPAN:.6f}",
               "rise_start": f"{vth - RAMP_SPAN:.6f}", "rise_stop": f"{vth + RAMP_SPAN:.6f}",
-              "fall_start": f"{vth - RAMP_SPAN:.6f}", "fall_stop": f"{vth - FALL_SPAN:.6f}"}
+              "fall_start": f"{vth - RAMP_SPAN:.6f}", "fall_stop": f"{vth - FALL_SPAN:.6f}",
+              "near": f"{vth + NEAR_SPAN:.6f}"}
     corner.run("discriminator", corner.fill("discriminator.sp", **values))
     record = spice.table(corner.folder / "discriminator.txt", 4)
     time, out, hit, supply = record.T
     level = float(np.median(supply)) / 2
     rise, fall = model.trip_points(time, out, hit, level, RISE_WINDOW, FALL_WINDOW)
-    delay = model.first_rise_after(time, hit, level, STEP_TIME)
-    return rise - vth, fall - vth, delay
+    delays = [model.first_rise_after(time, hit, level, moment) for moment in (STEP_TIME, NEAR_TIME)]
+    return rise - vth, fall - vth, delays
 
 
 def characterise(corner):
@@ -117,16 +119,18 @@ def characterise(corner):
     operating, fit = amplifier(corner)
     cinj, i_return = held_input(corner, operating, fit)
     vth = operating["out_v"] + THRESHOLD_E * transistor["gain_450_uv_per_e"] * 1e-6
-    rise, fall, delay = discriminator(corner, vth)
+    rise, fall, delays = discriminator(corner, vth)
     v_trip, v_hysteresis = model.discriminator_parameters(rise, fall)
+    tau_p, tau_d = model.discriminator_timing(-STEP_SPAN, (STEP_SPAN, NEAR_SPAN), delays, v_trip, v_hysteresis)
 
     parameters = {
         "cf": fit["cf"], "tau_r": fit["tau_r"], "i_return": i_return, "v_slope": i_return / fit["g_return"],
         "slow_gain": fit["slow_gain"], "tau_slow": fit["tau_slow"], "tau_tail": fit["tau_tail"],
         "kick": fit["kick"], "v_offset": operating["out_v"] - operating["vbl_v"], "cinj": cinj,
         "v_trip": v_trip, "v_hysteresis": v_hysteresis, "v_width": model.DISCRIMINATOR_WIDTH,
-        "tau_d": delay / math.log(2), "v_high": corner.vdd}
-    measured = {"fit_residual": fit["fit_residual"], "trip_rise": rise, "trip_fall": fall, "delay": delay,
+        "tau_p": tau_p, "tau_d": tau_d, "v_high": corner.vdd}
+    measured = {"fit_residual": fit["fit_residual"], "trip_rise": rise, "trip_fall": fall, "delay": delays[0],
+                "delay_near": delays[1],
                 "vth": vth, "baseline": operating["out_v"], **transistor}
     return parameters, measured
 

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
 ELECTRON = 1.602177e-19
@@ -185,8 +186,48 @@ def model_trips(v_trip, v_hysteresis, width=DISCRIMINATOR_WIDTH):
     return v_trip + rise, v_trip + fall
 
 
+def model_delay(start, stop, v_trip, v_hysteresis, tau_p, tau_d, width=DISCRIMINATOR_WIDTH):
+    """Time from a step of OUT - VTH from start to stop until the model's HIT is half up."""
+    def state(level):
+        # lower fixed point of the state equation with the preamplifier settled at level
+        return brentq(lambda h: 0.5 * (1 + math.tanh((level - v_trip + v_hysteresis * h) / width)) - h, 0, 0.5)
+
+    def slope(_, y):
+        pre, h = y
+        drive = (pre - v_trip + v_hysteresis * h) / width
+        return [(stop - pre) / tau_p, (0.5 * (1 + math.tanh(drive)) - h) / tau_d]
+
+    def half(_, y):
+        return y[1] - 0.5
+    half.terminal, half.direction = True, 1
+
+    horizon = 50 * (tau_p + tau_d)
+    solution = solve_ivp(slope, (0, horizon), [start, state(start)], method="Radau", events=half,
+                         rtol=1e-8, atol=[1e-9, 1e-9], max_step=min(tau_p, tau_d) / 5)
+    if not solution.t_events[0].size:
+        raise ModelError(f"the model never fires for a step to {1e3 * stop:.2f} mV")
+    return float(solution.t_events[0][0])
+
+
+def discriminator_timing(start, steps, delays, v_trip, v_hysteresis, width=DISCRIMINATOR_WIDTH):
+    """tau_p and tau_d of the model from the delays of two steps of OUT - VTH from start, one far, one near."""
+    if len(steps) != 2 or len(delays) != 2 or not all(delay > 0 for delay in delays):
+        raise ModelError("need two steps with a positive delay each")
+
+    def residual(x):
+        tau_p, tau_d = math.exp(x[0]), math.exp(x[1])
+        return [math.log(model_delay(start, step, v_trip, v_hysteresis, tau_p, tau_d, width) / delay)
+                for step, delay in zip(steps, delays)]
+
+    first = math.log(min(delays) / 2)
+    solution = least_squares(residual, [first, first], bounds=([math.log(1e-12)] * 2, [math.log(1e-5)] * 2))
+    if max(abs(value) for value in residual(solution.x)) > 0.02:
+        raise ModelError(f"no tau_p and tau_d give delays of {delays[0] * 1e9:.1f} and {delays[1] * 1e9:.1f} ns")
+    return math.exp(solution.x[0]), math.exp(solution.x[1])
+
+
 CARD = ("cf", "tau_r", "i_return", "v_slope", "slow_gain", "tau_slow", "tau_tail", "kick", "v_offset", "cinj",
-        "v_trip", "v_hysteresis", "v_width", "tau_d", "v_high")
+        "v_trip", "v_hysteresis", "v_width", "tau_p", "tau_d", "v_high")
 
 
 def model_card(parameters, name="channel"):

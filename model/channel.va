@@ -7,7 +7,7 @@ module channel_model(in, vcal, test, vbl, vth, out, hit);
     input vcal, test, vbl, vth;
     output out, hit;
     electrical in, vcal, test, vbl, vth, out, hit;
-    electrical integrator, tail, slow, state;
+    electrical integrator, tail, slow, pre, state;
 
     // amplifier
     parameter real cf = 1.9e-15 from (0:inf);
@@ -29,7 +29,8 @@ module channel_model(in, vcal, test, vbl, vth, out, hit);
     parameter real v_trip = 0.0;
     parameter real v_hysteresis = 0.012 from [0:inf);
     parameter real v_width = 0.5e-3 from (0:inf);
-    parameter real tau_d = 30e-9 from (0:inf);
+    parameter real tau_p = 10e-9 from (0:inf);
+    parameter real tau_d = 20e-9 from (0:inf);
     parameter real v_high = 1.2 from (0:inf);
 
     // virtual ground at IN and a stiff OUT
@@ -61,9 +62,10 @@ module channel_model(in, vcal, test, vbl, vth, out, hit);
         // slow mirror, in units of IKRUM/2
         I(slow) <+ tau_slow*ddt(V(slow)) + V(slow) - tanh(x);
 
-        // discriminator, state from 0 to 1
+        // discriminator: the input pair's difference low-passed, then a state from 0 to 1
         // Its trips lie near VTH + v_trip and v_hysteresis below that, offset by the width of the drive.
-        drive = V(out) - V(vth) - v_trip + v_hysteresis*V(state);
+        I(pre) <+ tau_p*ddt(V(pre)) + V(pre) - (V(out) - V(vth));
+        drive = V(pre) - v_trip + v_hysteresis*V(state);
         I(state) <+ tau_d*ddt(V(state)) + V(state) - 0.5*(1 + tanh(drive/v_width));
         V(hit) <+ v_high*0.5*(1 + tanh((V(state) - 0.5)/0.05));
     end
