@@ -23,9 +23,9 @@ RAMP_SPAN = 6e-3
 FALL_SPAN = 18e-3
 STEP_SPAN = 30e-3
 RISE_WINDOW = (2e-6, 15e-6)
-FALL_WINDOW = (17e-6, 36e-6)
-STEP_TIME = 40e-6
-NEAR_TIME = 44e-6
+FALL_WINDOW = (16e-6, 42e-6)
+STEP_TIME = 46e-6
+NEAR_TIME = 50e-6
 NEAR_SPAN = 6e-3
 
 # noise source of the model: Gaussian values held for 5 ns, well above the amplifier's bandwidth
@@ -102,7 +102,7 @@ def discriminator(corner, vth):
     """Rising and falling trip less VTH, and the delays to HIT for steps to 30 mV and 6 mV above VTH."""
     values = {"vth": f"{vth:.6f}", "below": f"{vth - STEP_SPAN:.6f}", "above": f"{vth + STEP_SPAN:.6f}",
               "rise_start": f"{vth - RAMP_SPAN:.6f}", "rise_stop": f"{vth + RAMP_SPAN:.6f}",
-              "fall_start": f"{vth - RAMP_SPAN:.6f}", "fall_stop": f"{vth - FALL_SPAN:.6f}",
+              "fall_start": f"{vth + RAMP_SPAN:.6f}", "fall_stop": f"{vth - FALL_SPAN:.6f}",
               "near": f"{vth + NEAR_SPAN:.6f}"}
     corner.run("discriminator", corner.fill("discriminator.sp", **values))
     record = spice.table(corner.folder / "discriminator.txt", 4)

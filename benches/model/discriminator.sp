@@ -20,11 +20,11 @@ cibias ibias 0 1p
 vthsource vth_source 0 <<vth>>
 rth vth_source vth 1k
 
-* OUT from an ideal source: up through the rising trip at 1 mV/us, down through the falling trip at 1 mV/us,
-* then a 60 mV step across VTH and a step to just above it, for the delays
+* OUT from an ideal source: up through the rising trip and down through the falling trip at 1 mV/us, then
+* a 60 mV step across VTH and a step to just above it, for the delays
 vout out 0 pwl(0 <<below>> 1u <<below>> 2u <<rise_start>> 14u <<rise_stop>> 15u <<above>> 16u <<above>>
-+ 17u <<fall_start>> 35u <<fall_stop>> 36u <<below>> 40u <<below>> 40.001u <<above>> 41u <<above>>
-+ 41.001u <<below>> 44u <<below>> 44.001u <<near>> 46u <<near>>)
++ 17u <<fall_start>> 41u <<fall_stop>> 42u <<below>> 46u <<below>> 46.001u <<above>> 47u <<above>>
++ 47.001u <<below>> 50u <<below>> 50.001u <<near>> 52u <<near>>)
 
 * trim code 16
 vtrimlow trim_low_source 0 0
@@ -42,7 +42,7 @@ chit hit vss 5f ; logic input and wiring, estimate
 .control
 set num_threads=1
 set wr_singlescale
-tran 2n 46u 0 5n
+tran 2n 52u 0 5n
 wrdata discriminator.txt v(out) v(hit) v(vdda)
 .endc
 .end
