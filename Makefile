@@ -17,7 +17,7 @@ typ: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic core-gds test logic-test
+check: logic core-gds model test logic-test
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # each block's shortest bench at the crossings beyond the locked corners, outside CI

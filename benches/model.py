@@ -44,7 +44,8 @@ def main():
     print(f"tau_p_ns = {parameters['tau_p'] * 1e9:.3f}")
     print(f"tau_d_ns = {parameters['tau_d'] * 1e9:.3f}")
     print(f"fit_residual_pct = {measured['fit_residual'] * 100:.2f}")
-    print(f"enc_e = {measured['enc_e']:.2f}")
+    print("noise source of the model: ENC estimated from .noise on the extracted core")
+    print(f"enc_estimate_e = {measured['enc_e']:.2f}")
     print(f"noise_na = {parameters['noise_sigma'] * 1e9:.4f}")
 
 

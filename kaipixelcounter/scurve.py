@@ -226,6 +226,7 @@ def main(argv=None):
             args.scan = folder / "scan.csv"
             write_scan(args.scan, args.corner, vcal, charge, [args.pulses] * len(vcal), hits)
             print(f"scan = {args.scan}")
+            print(f"noise source: ENC estimated from .noise, {measured['enc_e']:.1f} e- rms")
             print(f"double_hits = {doubles}")
         charge, pulses, hits = read_scan(args.scan)
         threshold, noise, residual = fit(charge, pulses, hits)
