@@ -40,7 +40,8 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Classic form: the reset device feeds IN directly, the other half returns through a deliberately slow
        mirror (pole about 15 us), IKRUM 3 nA.
      - ``pulse_width``; ``pulse`` prints undershoot_mv; ``model_gain_match``
-     - Met: width at most 309 ns (ss, 70 C, 1.08 V, extracted core). The model row is pending.
+     - Met: width at most 309 ns (ss, 70 C, 1.08 V, extracted core). The model's slow mirror holds its share
+       with 18.7 to 19.9 us, and its gain agrees within 3.6% (see finding 3).
    * - 3
      - The planned model fed its reset from the integrator state, ahead of the rise pole, and read 4.5 to
        6.3% low against the circuit.
@@ -48,7 +49,9 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - The model's reset reads the lagged OUT, with the rise time taken from the transistors at each
        corner.
      - ``model_gain_match`` at every corner
-     - Open: the Verilog-A model is not built yet (pending).
+     - Met: 2.45, 3.56 and 1.87% at tt, ss and ff (``signoff sim ... model`` run by the S-curve command,
+       commit da5245f). With the tanh law alone on the lagged OUT the model read low, at ff by more than
+       5%, so it also carries the Krummenacher pair's tail node (``doc/model.rst``).
    * - 4
      - One minimum MIM for Cinj is 2.13 fF, so a 132.5 mV step injects 1762 e- and every figure a tester
        reports in electrons is 6.4% off.

@@ -63,7 +63,11 @@ reported from `signoff sim` runs of the same design at 00:25 to 00:45 UTC.
 | shifts when readout starts during a hit (project row) | exactly 15 | 15 | met |
 | charge gain of the core alone, `signoff/core.toml` | at least 60 uV/e- | 70.9, 65.8 and 75.6 uV/e- at tt, ss and ff | met |
 | 1656 e- gain over 450 e- gain (reported) | | 0.941 to 0.972 at 1.08 V, 0.977 to 0.996 at 1.32 V | open |
-| model agreement, logic bench, flow | | not built yet | open |
+| model charge gain against the extracted core, at 1656 e- | within 5% | 2.45, 3.56 and 1.87% at tt, ss and ff | met in `signoff sim` |
+| discriminator hysteresis (project row) | at least 10 mV | 12.7, 11.0 and 14.8 mV at tt, ss and ff | met in `signoff sim` |
+| model count rate against Nin*exp(-Nin*tau), stretch | within 10% | 6.5% at tt | met in `signoff sim` |
+| S-curve on the model, threshold and noise (reported) | | 408 and 59 e- at tt, 394 and 54 e- at ss, 431 and 65 e- at ff | |
+| logic bench, flow | | not built yet | open |
 
 The ENC is referred to the charge gain at 450 e-, the threshold, which is what an S-curve there measures.
 The discriminator fires 17.1 to 22.9 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
@@ -91,13 +95,24 @@ make typ      # whole channel at typical: 64 pulses of 1656 e- at 2 MHz, count r
 make check    # synthesis, pytest, the Icarus logic test, then signoff run on every configuration
 ```
 
+`make model` compiles the channel's Verilog-A model (`model/channel.va`) with OpenVAF. The S-curve of the
+model at a corner is
+
+```
+python -m kaipixelcounter.scurve --vcal 0.010:0.100:0.001 --pulses 100 --corner ss
+```
+
+which characterises the blocks at that corner through `signoff sim ... model`, steps VCAL with the
+model's noise source set to the ENC estimated from .noise, and prints the fitted threshold and noise in
+electrons. `doc/model.rst` gives the model's equations, how each parameter is measured and its figures.
+
 `make logic-test` runs the directed Icarus test of the counter logic on the RTL and on the synthesised
 netlist, both with zero delays and with 0.1 ns on every cell path, and `make logic-smoke` runs the
 synthesised logic alone on transistors. `make core` draws the core, writes `build/core/core.gds` and runs
 `signoff run signoff/core.toml` (DRC, LVS, extraction and the charge gain of the core alone). `make
 crossings` runs the short benches at the crossings of `crossings/crossings.toml`, outside CI.
 
-The project needs ngspice, Yosys, Icarus Verilog, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
+The project needs ngspice, OpenVAF, Yosys, Icarus Verilog, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
 numpy, scipy and pytest, and `signoff`, the sign-off tool that judges every bench against the
 specification's limits (`signoff help` explains it). Only a run whose last line reads `SIGNOFF PASS` is
 signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, and CI prints that list.
@@ -132,3 +147,4 @@ higher code lowers the threshold.
 - `doc/design_review.rst`: the findings of the plan's review, each with the test or run that covers it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: each block's shortest bench at the crossings beyond the locked corners.
+- `doc/model.rst`: the Verilog-A model, its characterisation and figures.
