@@ -1,10 +1,4 @@
-"""S-curve of the channel's model: VCAL stepped at one corner, hits counted, an error function fitted.
-
-    python -m kaipixelcounter.scurve --vcal 0.010:0.100:0.001 --pulses 100 --corner ss
-
-The model's parameters come from the model bench at that corner, run through signoff, unless --parameters
-names a model_parameters.json that such a run wrote. --scan fits a scan file and simulates nothing.
-"""
+"""S-curve of the channel's model: VCAL stepped at one corner, hits counted, an error function fitted."""
 
 import argparse
 import math
@@ -202,7 +196,8 @@ def main(argv=None):
     parser.add_argument("--vcal", default="0.010:0.100:0.001", help="START:STOP:STEP in V")
     parser.add_argument("--pulses", type=int, default=100)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--parameters", type=Path, help="model_parameters.json of a model bench run")
+    parser.add_argument("--parameters", type=Path,
+                        help="model_parameters.json of a model bench run (default: run the model bench at the corner)")
     parser.add_argument("--scan", type=Path, help="fit this scan file and simulate nothing")
     parser.add_argument("--out", type=Path, help="working folder (default build/scurve/CORNER)")
     parser.add_argument("--seed", type=int, default=1)
