@@ -9,6 +9,7 @@ all: logic
 include rtl/logic.mk
 include layout/core.mk
 include flow/flow.mk
+include model/model.mk
 
 # whole channel at typical, count read back through the serial chain
 typ: logic
@@ -17,7 +18,7 @@ typ: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic core-gds test logic-test
+check: logic core-gds model test logic-test
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # each block's shortest bench at the crossings beyond the locked corners, outside CI
