@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test check crossings clean
+.PHONY: all typ test check crossings plots clean
 all: logic
 
 include rtl/logic.mk
@@ -30,6 +30,14 @@ crossings: logic
 	  echo "== signoff sim crossings/crossings.toml $$bench --corner $$corner"; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# datasheet plots from one run of the pulse, noise and trim benches, outside CI
+PLOTS_RUN := build/signoff/plots
+PLOTS_CORNERS := tt,ss,ff
+
+plots: core-gds
+	signoff sim signoff/kaipixelcounter.toml pulse noise trim --corner $(PLOTS_CORNERS) -j 3 --out $(PLOTS_RUN)
+	$(PYTHON) scripts/plots.py $(PLOTS_RUN) doc --corners $(PLOTS_CORNERS)
 
 clean:
 	rm -rf build

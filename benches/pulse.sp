@@ -58,6 +58,9 @@ set num_threads=1
 save v(out) i(vmeter) v(vdda) v(in) v(xcore.xreset.tail)
 run
 
+* OUT against time for the datasheet plots
+wrdata pulse_out.txt v(out)
+
 * baseline, peak and edges of the sensor pulse
 meas tran base avg v(out) from=0.8u to=0.99u
 meas tran top max v(out) from=1u to=1.8u

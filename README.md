@@ -109,6 +109,10 @@ synthesised logic alone on transistors. `make core` draws the core, writes `buil
 `signoff run signoff/core.toml` (DRC, LVS, extraction and the charge gain of the core alone). `make
 crossings` runs the short benches at the crossings of `crossings/crossings.toml`, outside CI.
 
+`make plots` runs the pulse, noise and trim benches at tt, ss and ff in one `signoff sim` run
+(`build/signoff/plots`) and draws the datasheet plots from it into `doc/` with `scripts/plots.py`, also outside
+CI. If a file of that run is missing or garbled, the script names it, writes no plot and exits non-zero.
+
 `make flow` takes the counter logic of `LOGIC_RTL` (rtl/logic.mk) through the kit's stock OpenROAD flow in
 `build/flow` and prints the route violations and the worst setup and hold slack at the slow and fast
 corners. `flow/pixel_logic.sdc` holds the constraints, with the reason for each exception.
@@ -128,7 +132,8 @@ clamped = 0
 
 The project needs ngspice, Yosys, Icarus Verilog, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`,
 the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off
-tool that judges every bench against the specification's limits (`signoff help` explains it). Only a run
+tool that judges every bench against the specification's limits (`signoff help` explains it). `make plots`
+also needs matplotlib, which CI does not install because it does not make the plots. Only a run
 whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is
 `SIGNOFF OPEN`, and CI prints that list.
 `.ci/run` installs the Python packages and runs `make check`.
