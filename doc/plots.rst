@@ -1,0 +1,42 @@
+Datasheet plots
+===============
+
+The plots below come from one run of ``make plots`` on the design of commit 4ea9b52, with the extracted
+core. That run is ``signoff sim signoff/kaipixelcounter.toml pulse noise trim --corner tt,ss,ff -j 3
+--out build/signoff/plots``, from 09:40:57 to 09:47:13 UTC on 2026-12-23, followed by ``scripts/plots.py``
+on its run folder. The figures in the plots are the benches' own, and they agree with the Results table of
+the README.
+
+Amplifier output
+----------------
+
+.. image:: pulse_output.png
+
+OUT less its baseline for the 1656 e- sensor pulse of the pulse bench, which writes OUT with ``wrdata``
+(``pulse_out.txt`` in each run folder). The baseline is the bench's own ``baseline_v``, the mean of OUT
+from 0.8 to 0.99 us. Every corner is shown at 70 C and 1.08 V, where the gain and width rows are at their
+worst, so the three curves differ by process alone. The peak is 105.0 mV at ss, 109.8 mV at tt and
+115.5 mV at ff, 58 ns after the charge pulse starts, and the reset undershoots by 4.0 to 4.7 mV near 500 ns.
+
+Noise
+-----
+
+.. image:: enc.png
+
+ENC of the noise bench at each of its crossings. It is an estimate, the output noise of ``.noise`` from
+10 kHz to 1 GHz divided by the transient charge gain at 450 e-, because the transistors make no noise in
+the transient. The dashed line is the 80 e- limit of the ``enc`` row. The ENC lies between 58.9 and 69.7 e-,
+and it is set mainly by temperature.
+
+Threshold trim
+--------------
+
+.. image:: trim_threshold.png
+
+Threshold of each of the 30 fixed-seed mismatch samples of the trim bench, at trim code 16 (before) and at
+the code that the trim search chose (after), with the 450 e- target dashed. Each sample has its own
+position across a strip, in the order of its number. The spread (sigma over the 30 samples) goes from 78.6
+to 89.0 e- before trim to 7.0 to 7.7 e- after.
+
+The plots are made again by ``make plots``, which needs matplotlib. If a file of the run is missing or
+garbled, ``scripts/plots.py`` lists it and writes no plot.

@@ -167,3 +167,4 @@ higher code lowers the threshold.
 - `doc/design_review.rst`: the findings of the plan's review, each with the test or run that covers it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: each block's shortest bench at the crossings beyond the locked corners.
+- `doc/plots.rst`: datasheet plots of the amplifier output, the ENC and the threshold before and after trim.
