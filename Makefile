@@ -1,5 +1,6 @@
 # kaipixelcounter build and checks
 SHELL := /bin/bash
+comma := ,
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -32,13 +33,17 @@ crossings: logic
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
 	done; done
 
-# datasheet plots from one run of the pulse, noise and trim benches, outside CI
+# datasheet plots from one run of the pulse, noise and trim benches and the model's S-curves, outside CI
 PLOTS_RUN := build/signoff/plots
+PLOTS_SCANS := build/scurve
 PLOTS_CORNERS := tt,ss,ff
 
-plots: core-gds
+plots: core-gds model
 	signoff sim signoff/kaipixelcounter.toml pulse noise trim --corner $(PLOTS_CORNERS) -j 3 --out $(PLOTS_RUN)
-	$(PYTHON) scripts/plots.py $(PLOTS_RUN) doc --corners $(PLOTS_CORNERS)
+	@set -e; for corner in $(subst $(comma), ,$(PLOTS_CORNERS)); do \
+	  $(PYTHON) -m kaipixelcounter.scurve --corner $$corner --out $(PLOTS_SCANS)/$$corner; \
+	done
+	$(PYTHON) scripts/plots.py $(PLOTS_RUN) doc --corners $(PLOTS_CORNERS) --scans $(PLOTS_SCANS)
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
 Datasheet plots
 ===============
 
-The plots below come from one run of ``make plots`` on the design of commit 4ea9b52, with the extracted
-core. That run is ``signoff sim signoff/kaipixelcounter.toml pulse noise trim --corner tt,ss,ff -j 3
---out build/signoff/plots``, from 09:40:57 to 09:47:13 UTC on 2026-12-23, followed by ``scripts/plots.py``
-on its run folder. The figures in the plots are the benches' own, and they agree with the Results table of
-the README.
+The plots below come from one run of ``make plots`` on the design of commit a8dc5cc and its merge of the
+plot script, with the extracted core, from 09:55 to 10:08 UTC on 2026-12-23. That run is ``signoff sim
+signoff/kaipixelcounter.toml pulse noise trim --corner tt,ss,ff -j 3 --out build/signoff/plots``, then
+``python -m kaipixelcounter.scurve --corner CORNER --out build/scurve/CORNER`` at tt, ss and ff, then
+``scripts/plots.py`` on both. The pulse, noise and trim plots are byte for byte those of the first run of
+the script (09:41 to 09:47 UTC, commit 4ea9b52). The figures in the plots are the benches' own, and they
+agree with the Results table of the README.
 
 Amplifier output
 ----------------
@@ -37,6 +39,19 @@ Threshold of each of the 30 fixed-seed mismatch samples of the trim bench, at tr
 the code that the trim search chose (after), with the 450 e- target dashed. Each sample has its own
 position across a strip, in the order of its number. The spread (sigma over the 30 samples) goes from 78.6
 to 89.0 e- before trim to 7.0 to 7.7 e- after.
+
+S-curve on the model
+--------------------
+
+.. image:: scurve.png
+
+Hits per pulse of the Verilog-A model at each corner as VCAL is stepped from 10 to 100 mV in 1 mV steps,
+100 pulses a step at 2 MHz, with the model's input noise set to the corner's ENC estimated from .noise, and
+the fitted error function. The charge is VCAL times the injection capacitance that the model bench measures
+at the corner. The 50% points lie at 408, 394 and 431 e- at tt, ss and ff, below the 450 e- threshold (dashed)
+that the channel decks set, because each VCAL pulse's rising edge leaves OUT above its baseline when the
+falling edge injects 250 ns later. The fitted noise is 59, 54 and 65 e-, against ENC estimates of 63, 61 and
+67 e- (doc/model.rst).
 
 The plots are made again by ``make plots``, which needs matplotlib. If a file of the run is missing or
 garbled, ``scripts/plots.py`` lists it and writes no plot.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folder of one signoff sim of the pulse, noise and trim benches."""
+"""Datasheet plots from one signoff sim run of the pulse, noise and trim benches and the model's S-curves."""
 
 import argparse
 import io
@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from kaipixelcounter.trim import TARGET_E  # noqa: E402
+from kaipixelcounter import scurve  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "kaipixelcounter.limits.toml"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -182,6 +183,23 @@ def trim_set(run, corners, samples):
             for corner in corners}
 
 
+def scurve_set(scans, corners):
+    """Per corner, the scan of the model's S-curve (scans/CORNER/scan.csv) and its fitted threshold and noise."""
+    results, errors = {}, []
+    for corner in corners:
+        path = Path(scans) / corner / "scan.csv"
+        try:
+            charge, pulses, hits = scurve.read_scan(path)
+            threshold, noise, _ = scurve.fit(charge, pulses, hits)
+        except scurve.ScanError as error:
+            errors.append(str(error))
+            continue
+        results[corner] = (charge, hits / pulses, threshold, noise)
+    if errors:
+        raise PlotError("\n".join(errors))
+    return results
+
+
 # plots
 def corner_list(corners):
     return ", ".join(corners[:-1]) + " and " + corners[-1] if len(corners) > 1 else corners[0]
@@ -264,13 +282,29 @@ def plot_trim(pyplot, thresholds, corners, samples):
     return fig
 
 
-def render(run, corners, limit_path=LIMITS):
+def plot_scurve(pyplot, scans, corners):
+    fig, axes = figure(pyplot, f"S-curve of the model at {corner_list(corners)}, VCAL stepped")
+    for corner in corners:
+        charge, fraction, threshold, noise = scans[corner]
+        axes.plot(charge, fraction, "o", markersize=2.5, color=COLOURS.get(corner))
+        fitted = scurve.occupancy(charge, threshold, noise)
+        axes.plot(charge, fitted, color=COLOURS.get(corner), linewidth=1,
+                  label=f"{corner}: {threshold:.0f} e-, noise {noise:.0f} e-")
+    axes.axvline(TARGET_E, color="black", linestyle="--", linewidth=1)
+    axes.set_xlabel("injected charge (e-)", fontsize=8)
+    axes.set_ylabel("hits per pulse", fontsize=8)
+    axes.legend(fontsize=8, loc="lower right")
+    return fig
+
+
+def render(run, corners, limit_path=LIMITS, scans=None):
     """PNG bytes of every plot, made only once every file of the run has been read."""
     rows = limits(limit_path)
     sets, errors = {}, []
     for name, read in (("pulse", lambda: pulse_set(run, corners)),
                        ("noise", lambda: noise_set(run, corners, rows["temps"], rows["vdds"])),
-                       ("trim", lambda: trim_set(run, corners, rows["samples"]))):
+                       ("trim", lambda: trim_set(run, corners, rows["samples"])),
+                       ("scurve", lambda: scurve_set(scans, corners) if scans else None)):
         try:
             sets[name] = read()
         except PlotError as error:
@@ -288,6 +322,8 @@ def render(run, corners, limit_path=LIMITS):
         "enc.png": plot_enc(pyplot, sets["noise"], corners, rows["temps"], rows["vdds"], rows["enc_max"]),
         "trim_threshold.png": plot_trim(pyplot, sets["trim"], corners, rows["samples"]),
     }
+    if scans:
+        figures["scurve.png"] = plot_scurve(pyplot, sets["scurve"], corners)
     images = {}
     for name, fig in figures.items():
         buffer = io.BytesIO()
@@ -303,12 +339,13 @@ def main(argv=None):
     parser.add_argument("run", help="--out folder of the signoff sim run")
     parser.add_argument("destination", help="folder for the PNG files")
     parser.add_argument("--corners", default="tt,ss,ff", help="corners, with commas (default tt,ss,ff)")
+    parser.add_argument("--scans", help="folder of python -m kaipixelcounter.scurve runs, one CORNER/scan.csv each")
     arguments = parser.parse_args(argv)
     corners = [corner for corner in arguments.corners.split(",") if corner]
     if not corners:
         parser.error("--corners names no corner")
     try:
-        images = render(arguments.run, corners)
+        images = render(arguments.run, corners, scans=arguments.scans)
     except PlotError as error:
         problems = str(error).splitlines()
         shown = problems[:12] + ([f"... and {len(problems) - 12} more"] if len(problems) > 12 else [])

@@ -161,3 +161,20 @@ def test_parsing_needs_no_matplotlib():
             "print('matplotlib' in sys.modules)")
     result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
     assert result.stdout.strip() == "False"
+
+
+def test_scans_read_back_and_fitted(tmp_path):
+    for corner in ("tt", "ss"):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "scan.csv").write_text((CASES.parent / "scurve_rising.csv").read_text())
+    scans = plots.scurve_set(tmp_path, ["tt", "ss"])
+    charge, fraction, threshold, noise = scans["tt"]
+    assert len(charge) == 51 and 0 <= fraction.min() and fraction.max() <= 1
+    assert abs(threshold - 450) < 15 and abs(noise - 60) < 15
+
+
+def test_missing_scan_corner_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "scan.csv").write_text((CASES.parent / "scurve_rising.csv").read_text())
+    with pytest.raises(plots.PlotError, match="ff"):
+        plots.scurve_set(tmp_path, ["tt", "ff"])
