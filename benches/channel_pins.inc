@@ -49,24 +49,21 @@ rvth vth_src vth 1k
 * above the baseline the operating point sat at the discriminator's trip point, and gmin stepping failed.
 vvth vth_src 0 pwl(0 0.7 1 0.7)
 
-* trim code 16
-vtrim4 trim4_src 0 {vddd}
-rtrim4 trim4_src trim4 100
-rtrim3 trim3 0 100
-rtrim2 trim2 0 100
-rtrim1 trim1 0 100
-rtrim0 trim0 0 100
+* CFG low, so the trim register keeps code 16 from the reset at power-up
+vcfg cfg_src 0 0
+rcfg cfg_src cfg 100
 
 * next pixel's serial input
 xnext next_sin sout vddd vss sg13g2_buf_1
 cnext sout 0 20f
 
-xch in vcal vth vbl ibias ikrum test clk sel rst_n sin trim0 trim1 trim2 trim3 trim4 sout vdda vddd vss channel
+xch in vcal vth vbl ibias ikrum test clk sel rst_n sin cfg sout vdda vddd vss channel
 
 * front end at rest, starting guesses from its operating point at ss rounded to 10 mV
 * From these plain Newton finds the operating point at tt, ss and ff in under 130 iterations. From the
 * tt or ff state it fails at ss, so the guesses are the slow corner's. The core's inner nodes carry
-* the names of its extraction.
+* the names of its extraction. The trim register is unpowered at the operating point, so the DAC
+* sits at code 0 there and takes code 16 from the reset as VDDD comes up.
 .nodeset v(in)=0.37 v(ibias)=0.28 v(ikrum)=0.76 v(xch.xfront.out)=0.6 v(xch.xfront.boost)=0.59
 .nodeset v(xch.xfront.pload)=0.46 v(xch.xfront.pcas)=0.32
 .nodeset v(xch.xfront.xcore.xamp_x)=0.16 v(xch.xfront.xcore.xamp_shift)=0.57
@@ -75,6 +72,6 @@ xch in vcal vth vbl ibias ikrum test clk sel rst_n sin trim0 trim1 trim2 trim3 t
 .nodeset v(xch.xfront.xdisc.tail)=0.31 v(xch.xfront.trim)=0.46 v(xch.xfront.trimref)=0.31
 .nodeset v(xch.xfront.xdisc.hit_n)=1.01 v(xch.xfront.xdisc.sharp_n)={vdd} v(xch.xfront.xdisc.hys)=0.53
 .nodeset v(xch.xfront.xdac.trim0_n)={vdd} v(xch.xfront.xdac.trim1_n)={vdd}
-.nodeset v(xch.xfront.xdac.trim2_n)={vdd} v(xch.xfront.xdac.trim3_n)={vdd}
+.nodeset v(xch.xfront.xdac.trim2_n)={vdd} v(xch.xfront.xdac.trim3_n)={vdd} v(xch.xfront.xdac.trim4_n)={vdd}
 .nodeset v(xch.xfront.xdac.sink0)=0.31 v(xch.xfront.xdac.sink1)=0.31
-.nodeset v(xch.xfront.xdac.sink2)=0.31 v(xch.xfront.xdac.sink3)=0.31 v(xch.xfront.xdac.sink4)=0.44
+.nodeset v(xch.xfront.xdac.sink2)=0.31 v(xch.xfront.xdac.sink3)=0.31 v(xch.xfront.xdac.sink4)=0.31

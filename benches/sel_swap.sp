@@ -14,6 +14,7 @@ esel sel_src 0 sel_level 0 {vddd}
 ehit hit_src 0 hit_level 0 {vddd}
 vsin sin_src 0 0
 vtest test_src 0 0
+vcfg cfg_src 0 0
 
 * Readout at 50 MHz from 6 ns after the swap, the shortest legal wait: 15 edges read the
 * counter that stopped, SEL swaps back 6 ns before the 16th, and 15 more read the other.
@@ -26,14 +27,20 @@ rhit hit_src hit 100
 rclk clk_src clk 100
 rsin sin_src sin 100
 rtest test_src test 100
+rcfg cfg_src cfg 100
 
-xlogic hit clk sel rst_n sin test sout test_p test_n vddd 0 pixel_logic
+xlogic hit clk sel rst_n sin test cfg sout test_p test_n trim0 trim1 trim2 trim3 trim4 vddd 0 pixel_logic
 
-* loads: the next pixel's SIN and the injection switch gates (estimates)
+* loads: the next pixel's SIN, the injection switch gates and the trim DAC (estimates)
 xnext sout_next sout vddd 0 sg13g2_buf_1
 csout sout 0 20f
 ctest_p test_p 0 3f
 ctest_n test_n 0 3f
+ctrim0 trim0 0 2f
+ctrim1 trim1 0 2f
+ctrim2 trim2 0 2f
+ctrim3 trim3 0 2f
+ctrim4 trim4 0 2f
 
 * Both counters start at count 1 (word 0x0001), set on the slave latch of each flop for
 * the operating point. From count 1 a bit clocked in from SIN (held low) in place of the

@@ -1,11 +1,11 @@
 * kaipixelcounter channel: front end, counter logic and on-chip decoupling
-.subckt channel in vcal vth vbl ibias ikrum test clk sel rst_n sin trim0 trim1 trim2 trim3 trim4 sout vdda vddd vss
+.subckt channel in vcal vth vbl ibias ikrum test clk sel rst_n sin cfg sout vdda vddd vss
 
 * analog front end
 xfront in vcal vth vbl ibias ikrum test_p test_n trim0 trim1 trim2 trim3 trim4 hit vdda vss front_end
 
-* counters and serial chain
-xlogic hit clk sel rst_n sin test sout test_p test_n vddd vss pixel_logic
+* counters, trim register and serial chain
+xlogic hit clk sel rst_n sin test cfg sout test_p test_n trim0 trim1 trim2 trim3 trim4 vddd vss pixel_logic
 
 * logic supply decoupling, 4 x 5 pF
 * Each 50 MHz clock edge draws about 0.3 pC from VDDD, so the cap holds the local supply while the bond
@@ -27,4 +27,9 @@ xdecbl vbl vss cap_cmim w=25.8u l=25.8u
 * routing estimates
 chit hit vss 5f
 csout sout vss 5f
+ctrim0 trim0 vss 2f
+ctrim1 trim1 vss 2f
+ctrim2 trim2 vss 2f
+ctrim3 trim3 vss 2f
+ctrim4 trim4 vss 2f
 .ends channel

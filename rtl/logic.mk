@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 LOGIC_BUILD := build/logic
 LOGIC_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_RTL := rtl/lfsr_counter.sv rtl/pixel_logic.sv
-LOGIC_PORTS := hit clk sel rst_n sin test sout test_p test_n
+LOGIC_PORTS := hit clk sel rst_n sin test cfg sout test_p test_n trim0 trim1 trim2 trim3 trim4
 LOGIC_TB := tests/logic/tb_pixel_logic.sv tests/logic/dlygate4sd3_model.v
 LOGIC_SMOKE := build/logic_smoke
 
@@ -53,7 +53,7 @@ logic-test: $(LOGIC_BUILD)/kit_cells.v $(LOGIC_BUILD)/kit_cells_timed.v $(LOGIC_
 	  if [ -s $(LOGIC_BUILD)/iverilog_$$view.log ]; then cat $(LOGIC_BUILD)/iverilog_$$view.log; exit 1; fi; \
 	  echo "== $$view"; \
 	  vvp -n $(LOGIC_BUILD)/tb_$$view.vvp > $(LOGIC_BUILD)/tb_$$view.log 2>&1 || { cat $(LOGIC_BUILD)/tb_$$view.log; exit 1; }; \
-	  grep -E '^(FAIL|lost_hits|hit_high_shifts_(min|max)|sweep_(steps|corrupted_words)|unknown_outputs|failures|[0-9]+ passed)' $(LOGIC_BUILD)/tb_$$view.log; \
+	  grep -E '^(FAIL|lost_hits|hit_high_shifts_(min|max)|sweep_(steps|corrupted_words)|cfg_(sweep_steps|corrupted_words)|unknown_outputs|failures|[0-9]+ passed)' $(LOGIC_BUILD)/tb_$$view.log; \
 	  grep -q '^[0-9]* passed, 0 failed$$' $(LOGIC_BUILD)/tb_$$view.log; \
 	done
 
@@ -64,7 +64,8 @@ LOGIC_CORNERS ?= tt
 logic_corner_tt := mos_tt 1.2 27
 logic_corner_ss := mos_ss 1.08 0
 logic_corner_ff := mos_ff 1.32 70
-LOGIC_SMOKE_US := 1.015
+LOGIC_SMOKE_US := 1.415
+LOGIC_SMOKE_READ_AFTER := 1.12e-6
 
 logic-smoke: $(LOGIC_BUILD)/pixel_logic.spice benches/logic_smoke.sp
 	@set -eo pipefail; \
@@ -84,8 +85,8 @@ logic-smoke: $(LOGIC_BUILD)/pixel_logic.spice benches/logic_smoke.sp
 	  echo "== $$corner ($$1, $$2 V, $$3 C)"; \
 	  grep -E '^[a-z_]+ = ' $$run/run.log; \
 	  awk '{ printf "cpu_s = %.1f\ncpu_s_per_us = %.0f\n", $$1, $$1 / $(LOGIC_SMOKE_US) }' $$run/cpu_s.txt; \
-	  $(PYTHON) -m kaipixelcounter.readout $$run/logic_smoke.txt | tee $$run/readout.log; \
-	  grep -q '^count_0 = 0$$' $$run/readout.log; \
-	  grep -q '^count_1 = 32755$$' $$run/readout.log; \
+	  $(PYTHON) -m kaipixelcounter.readout $$run/logic_smoke.txt --after $(LOGIC_SMOKE_READ_AFTER) \
+	    | tee $$run/readout.log; \
+	  grep -q '^count_0 = 32755$$' $$run/readout.log; \
 	  grep -q '^smoke_failures = 0$$' $$run/run.log; \
 	done

@@ -5,7 +5,8 @@
 // pulse (HIT and not HIT delayed), and each counter clock is the OR of two latch clock
 // gates, one on the hit pulse and one on CLK. A counter changes between counting and
 // shifting only while its hit gate is closed, so a hit near a SEL edge is counted or
-// lost but never clocks in a wrong bit.
+// lost but never clocks in a wrong bit. While CFG is high both counters hold and CLK
+// shifts SIN through the 5-bit trim register instead, whose code drives the trim DAC.
 module pixel_logic (
   input  logic hit,
   input  logic clk,
@@ -13,9 +14,15 @@ module pixel_logic (
   input  logic rst_n,
   input  logic sin,
   input  logic test,
+  input  logic cfg,
   output logic sout,
   output logic test_p,
-  output logic test_n
+  output logic test_n,
+  output logic trim0,
+  output logic trim1,
+  output logic trim2,
+  output logic trim3,
+  output logic trim4
 );
 
   // hit edge to pulse
@@ -54,19 +61,38 @@ module pixel_logic (
   (* keep *) sg13g2_and2_1 select_high (.X(sel_high), .A(sel), .B(sel_delayed[7]));
   (* keep *) sg13g2_nor2_1 select_low  (.Y(sel_low),  .A(sel), .B(sel_delayed[7]));
 
+  // configuration mode
+  // CFG may change only while CLK is low, and at least 2 ns before the next rising
+  // CLK edge, so that the gate latches and SOUT have settled by then. CFG reaches the
+  // clocks only through the latches of the clock gates, so its edge never cuts or
+  // makes a clock pulse. It leaves the counters' mode alone, so a hit at a CFG edge
+  // is counted or lost and nothing else.
+  (* keep *) logic cfg_n;
+  (* keep *) logic a_count_enable, a_shift_enable;
+  (* keep *) logic b_count_enable, b_shift_enable;
+
+  (* keep *) sg13g2_inv_1  cfg_inverter (.Y(cfg_n), .A(cfg));
+  (* keep *) sg13g2_and2_1 a_count_and  (.X(a_count_enable), .A(sel_low),  .B(cfg_n));
+  (* keep *) sg13g2_and2_1 a_shift_and  (.X(a_shift_enable), .A(sel_high), .B(cfg_n));
+  (* keep *) sg13g2_and2_1 b_count_and  (.X(b_count_enable), .A(sel_high), .B(cfg_n));
+  (* keep *) sg13g2_and2_1 b_shift_and  (.X(b_shift_enable), .A(sel_low),  .B(cfg_n));
+
   // clock gates
   // Each counter's shift gate follows its mode, so CLK never clocks a counter that is
   // set to count. CLK must stay low from a SEL edge until the mode has changed.
   (* keep *) logic a_count_clock, a_shift_clock, a_clock;
   (* keep *) logic b_count_clock, b_shift_clock, b_clock;
+  (* keep *) logic trim_clock;
 
-  (* keep *) sg13g2_lgcp_1 a_count_gate (.GCLK(a_count_clock), .CLK(hit_pulse), .GATE(sel_low));
-  (* keep *) sg13g2_lgcp_1 a_shift_gate (.GCLK(a_shift_clock), .CLK(clk),       .GATE(sel_high));
+  (* keep *) sg13g2_lgcp_1 a_count_gate (.GCLK(a_count_clock), .CLK(hit_pulse), .GATE(a_count_enable));
+  (* keep *) sg13g2_lgcp_1 a_shift_gate (.GCLK(a_shift_clock), .CLK(clk),       .GATE(a_shift_enable));
   (* keep *) sg13g2_or2_1  a_clock_or   (.X(a_clock), .A(a_count_clock), .B(a_shift_clock));
 
-  (* keep *) sg13g2_lgcp_1 b_count_gate (.GCLK(b_count_clock), .CLK(hit_pulse), .GATE(sel_high));
-  (* keep *) sg13g2_lgcp_1 b_shift_gate (.GCLK(b_shift_clock), .CLK(clk),       .GATE(sel_low));
+  (* keep *) sg13g2_lgcp_1 b_count_gate (.GCLK(b_count_clock), .CLK(hit_pulse), .GATE(b_count_enable));
+  (* keep *) sg13g2_lgcp_1 b_shift_gate (.GCLK(b_shift_clock), .CLK(clk),       .GATE(b_shift_enable));
   (* keep *) sg13g2_or2_1  b_clock_or   (.X(b_clock), .A(b_count_clock), .B(b_shift_clock));
+
+  (* keep *) sg13g2_lgcp_1 trim_gate    (.GCLK(trim_clock), .CLK(clk), .GATE(cfg));
 
   // counters
   logic [14:0] a_state, b_state;
@@ -79,8 +105,22 @@ module pixel_logic (
     .clock(b_clock), .reset_n(rst_n), .shift(sel_low), .serial_in(sin), .state(b_state)
   );
 
+  // trim register
+  // Reset sets code 16, the middle of the DAC, so a pixel that was never written sits
+  // untrimmed. The code shifts in most significant bit first, as the counter words do.
+  logic [4:0] trim_code;
+
+  always_ff @(posedge trim_clock or negedge rst_n)
+    if (!rst_n) trim_code <= 5'b10000;
+    else        trim_code <= {trim_code[3:0], sin};
+
+  assign {trim4, trim3, trim2, trim1, trim0} = trim_code;
+
   // serial out, most significant bit first
-  (* keep *) sg13g2_mux2_1 sout_select (.X(sout), .A0(b_state[14]), .A1(a_state[14]), .S(sel));
+  (* keep *) logic counter_out;
+
+  (* keep *) sg13g2_mux2_1 sout_select (.X(counter_out), .A0(b_state[14]), .A1(a_state[14]), .S(sel));
+  (* keep *) sg13g2_mux2_1 sout_config (.X(sout), .A0(counter_out), .A1(trim_code[4]), .S(cfg));
 
   // injection switch gates
   (* keep *) sg13g2_buf_1 test_buffer   (.X(test_p), .A(test));

@@ -34,15 +34,19 @@ def unique(name, used):
     return candidate
 
 
-def instance_label(instance, cell, names):
+def instance_label(instance, cell, names, public):
     if not instance.startswith("$"):
         return clean(instance)
 
-    # generated cells are named after the net they drive
+    # generated cells are named after the net they drive, a named net if any
+    outputs = []
     for pin, direction in sorted(cell.get("port_directions", {}).items()):
         bits = cell["connections"].get(pin, [])
         if direction == "output" and bits and bits[0] in names:
-            return f"{names[bits[0]]}_{cell['type'].removeprefix('sg13g2_')}"
+            outputs.append(bits[0])
+    outputs.sort(key=lambda bit: bit not in public)
+    if outputs:
+        return f"{names[outputs[0]]}_{cell['type'].removeprefix('sg13g2_')}"
     return clean(instance)
 
 
@@ -72,10 +76,13 @@ def net_names(module, ports, supplies):
             else:
                 label = wire if len(info["bits"]) == 1 else f"{wire}[{offset}]"
             candidates.append((hidden, len(label), label, bit))
+    public = set(names)
     for hidden, _, label, bit in sorted(candidates):
         if bit not in names:
             names[bit] = unique(clean(label), used)
-    return names, used
+            if not hidden:
+                public.add(bit)
+    return names, used, public
 
 
 def convert(netlist, cell_pins, top, vdd, vss, order=None):
@@ -87,7 +94,7 @@ def convert(netlist, cell_pins, top, vdd, vss, order=None):
         if sorted(order) != sorted(ports):
             raise SystemExit(f"ports are {ports}, expected {order}")
         ports = order
-    names, used = net_names(module, ports, (vdd, vss))
+    names, used, public = net_names(module, ports, (vdd, vss))
     instance_names = set()
     lines = [f".subckt {top} {' '.join(ports)} {vdd} {vss}"]
 
@@ -97,7 +104,7 @@ def convert(netlist, cell_pins, top, vdd, vss, order=None):
             raise SystemExit(f"{instance}: {kind} is not a kit cell")
         connections = cell["connections"]
         directions = cell.get("port_directions", {})
-        label = unique(instance_label(instance, cell, names), instance_names)
+        label = unique(instance_label(instance, cell, names, public), instance_names)
         nodes = []
         for pin in cell_pins[kind]:
             if pin == "VDD":

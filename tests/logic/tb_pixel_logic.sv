@@ -3,16 +3,18 @@
 
 module tb_pixel_logic;
 
-  // 50 MHz, the shortest legal wait from a SEL edge to a CLK rise, and the
-  // wait after which a hit goes to the counter that SEL has just started
+  // 50 MHz, the shortest legal waits from a SEL or CFG edge to a CLK rise, and
+  // the wait after which a hit goes to the counter that SEL has just started
   localparam real CLOCK_HALF = 10.0;
   localparam real SEL_TO_CLOCK = 6.0;
+  localparam real CFG_TO_CLOCK = 2.0;
   localparam real SEL_SETTLE = 4.0;
   localparam real HIT_HIGH = 150.0;
   localparam real HIT_LOW = 100.0;
 
-  logic hit, clk, sel, rst_n, sin, test;
-  wire  sout, test_p, test_n;
+  logic hit, clk, sel, rst_n, sin, test, cfg;
+  wire  sout, test_p, test_n, trim0, trim1, trim2, trim3, trim4;
+  wire [4:0] trim = {trim4, trim3, trim2, trim1, trim0};
 
   pixel_logic dut (.*);
 
@@ -24,6 +26,8 @@ module tb_pixel_logic;
   int hit_high_shifts_max = 0;
   int sweep_steps = 0;
   int sweep_corrupted_words = 0;
+  int cfg_sweep_steps = 0;
+  int cfg_corrupted_words = 0;
 
   // clock edges seen by each counter
   int a_edges = 0;
@@ -124,14 +128,15 @@ module tb_pixel_logic;
     bit unknown;
     rst_n = 0;
     #(20);
-    unknown = (^{sout, test_p, test_n} === 1'bx);
+    unknown = (^{sout, test_p, test_n, trim} === 1'bx);
     unknown_outputs += unknown;
-    check($sformatf("outputs known during reset, %b%b%b", sout, test_p, test_n), !unknown);
+    check($sformatf("outputs known during reset, %b%b%b %b", sout, test_p, test_n, trim), !unknown);
     rst_n = 1;
     #(20);
-    unknown = (^{sout, test_p, test_n} === 1'bx);
+    unknown = (^{sout, test_p, test_n, trim} === 1'bx);
     unknown_outputs += unknown;
-    check($sformatf("outputs known after reset, %b%b%b", sout, test_p, test_n), !unknown);
+    check($sformatf("outputs known after reset, %b%b%b %b", sout, test_p, test_n, trim), !unknown);
+    check($sformatf("trim code 16 after reset, %b", trim), trim === 5'b10000);
 
     hits(3);
     rst_n = 0;
@@ -332,10 +337,89 @@ module tb_pixel_logic;
     check({name, $sformatf(": A holds 0x%04h", word)}, word == PATTERN);
   endtask
 
+  // Five clocks with CFG high, from CFG_TO_CLOCK after its rising edge. CFG falls
+  // CFG_TO_CLOCK before the next clock's rising edge if the caller gives that one.
+  task automatic configure(input logic [4:0] code_in, output logic [4:0] code_out);
+    #(CLOCK_HALF - CFG_TO_CLOCK);
+    cfg = 1;
+    for (int i = 4; i >= 0; i--) begin
+      sin = code_in[i];
+      #((i == 4) ? CFG_TO_CLOCK : CLOCK_HALF);
+      code_out[i] = sout;
+      clk = 1;
+      #(CLOCK_HALF);
+      clk = 0;
+    end
+    sin = 0;
+    #(CLOCK_HALF - CFG_TO_CLOCK);
+    cfg = 0;
+  endtask
+
+  // B holds a word and A counts through a configuration, hits in it not counted
+  task automatic test_configuration();
+    localparam logic [14:0] PATTERN = 15'b011_0110_1001_1101;
+    logic [14:0] word;
+    logic [4:0]  code;
+    reset_all();
+    check($sformatf("trim code 16 after reset, %b", trim), trim === 5'b10000);
+    hits(3, 20.0, 20.0);
+    read_word(PATTERN, word);
+    fork
+      begin
+        #(15.0);
+        hits(2, 20.0, 20.0);
+      end
+      configure(5'b01101, code);
+    join
+    check($sformatf("reset code read in configuration, %b", code), code === 5'b10000);
+    check($sformatf("code written, %b", trim), trim === 5'b01101);
+    read_word('0, word, CFG_TO_CLOCK);
+    check($sformatf("B held its word through configuration, read 0x%04h", word), word == PATTERN);
+    swap_to(1);
+    expect_count("A counted 3, none in configuration", 3);
+    configure(5'b00000, code);
+    check($sformatf("written code read back, %b", code), code === 5'b01101);
+    check($sformatf("code cleared, %b", trim), trim === 5'b00000);
+    #(CLOCK_HALF);
+  endtask
+
+  // A hit swept across a CFG edge. The counting counter holds count 1, so a bit
+  // from SIN in place of the feedback shows as 0x0002. A hit clear of the edge is
+  // counted outside configuration and not in it.
+  task automatic test_configuration_edge(logic rising, real offset);
+    string name = $sformatf("CFG %s, HIT at %+0.2f ns", rising ? "rising" : "falling", offset);
+    logic [14:0] word;
+    int count;
+    reset_all();
+    pulse_hit(5.0, 5.0);
+    cfg = !rising;
+    #(SEL_SETTLE);
+    fork
+      begin
+        #(20.0 + offset);
+        pulse_hit(20.0, 20.0);
+      end
+      begin
+        #(20.0);
+        cfg = rising;
+      end
+    join
+    #(HIT_LOW);
+    cfg = 0;
+    swap_to(1);
+    read_word('0, word);
+    count = decode(word);
+    cfg_sweep_steps++;
+    if (count != 1 && count != 2) cfg_corrupted_words++;
+    check({name, $sformatf(": read 0x%04h", word)}, count == 1 || count == 2);
+    if (offset <= -1.0 || offset >= 1.0)
+      check({name, $sformatf(": count %0d", count)}, count == 1 + ((offset < 0.0) == rising));
+  endtask
+
   // Inputs are set at time zero, not in their declarations, so that RST_N
   // falls from unknown and the flops see a reset edge.
   initial begin
-    {hit, clk, sel, sin, test} = '0;
+    {hit, clk, sel, sin, test, cfg} = '0;
     rst_n = 0;
     #(1);
     test_reset();
@@ -354,12 +438,19 @@ module tb_pixel_logic;
     test_readout_during_hit(-0.2);
     test_swap_sweep(0);
     test_swap_sweep(1);
+    test_configuration();
+    for (int rising = 0; rising < 2; rising++) begin
+      foreach (offsets[i]) test_configuration_edge(rising[0], offsets[i]);
+      for (int step = -15; step <= 15; step++) test_configuration_edge(rising[0], 0.02 * step);
+    end
 
     $display("lost_hits = %0d", lost_hits);
     $display("hit_high_shifts_min = %0d", hit_high_shifts_min);
     $display("hit_high_shifts_max = %0d", hit_high_shifts_max);
     $display("sweep_steps = %0d", sweep_steps);
     $display("sweep_corrupted_words = %0d", sweep_corrupted_words);
+    $display("cfg_sweep_steps = %0d", cfg_sweep_steps);
+    $display("cfg_corrupted_words = %0d", cfg_corrupted_words);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
