@@ -6,9 +6,11 @@ LOGIC_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_RTL := rtl/lfsr_counter.sv rtl/pixel_logic.sv
 LOGIC_PORTS := hit clk sel rst_n sin test cfg sout test_p test_n trim0 trim1 trim2 trim3 trim4
 LOGIC_TB := tests/logic/tb_pixel_logic.sv tests/logic/dlygate4sd3_model.v
+LOGIC_SELF_CHECK := tests/logic/tb_self_check.sv tests/logic/pixel_logic_reference.sv tests/logic/dlygate4sd3_model.v
+LOGIC_RESET_TEST := tests/logic/tb_reset.sv tests/logic/dlygate4sd3_model.v
 LOGIC_SMOKE := build/logic_smoke
 
-.PHONY: logic logic-test logic-smoke
+.PHONY: logic logic-test logic-bench logic-smoke
 
 logic: $(LOGIC_BUILD)/pixel_logic.spice
 
@@ -55,6 +57,38 @@ logic-test: $(LOGIC_BUILD)/kit_cells.v $(LOGIC_BUILD)/kit_cells_timed.v $(LOGIC_
 	  vvp -n $(LOGIC_BUILD)/tb_$$view.vvp > $(LOGIC_BUILD)/tb_$$view.log 2>&1 || { cat $(LOGIC_BUILD)/tb_$$view.log; exit 1; }; \
 	  grep -E '^(FAIL|lost_hits|hit_high_shifts_(min|max)|sweep_(steps|corrupted_words)|cfg_(sweep_steps|corrupted_words)|unknown_outputs|failures|[0-9]+ passed)' $(LOGIC_BUILD)/tb_$$view.log; \
 	  grep -q '^[0-9]* passed, 0 failed$$' $(LOGIC_BUILD)/tb_$$view.log; \
+	done
+
+# Self-checking bench against the reference model and the reset test, on the same
+# four views. Failures are figures, so the target fails only when a bench cannot
+# run or prints no figure.
+logic-bench: $(LOGIC_BUILD)/kit_cells.v $(LOGIC_BUILD)/kit_cells_timed.v $(LOGIC_BUILD)/netlist_timescale.v \
+  $(LOGIC_SELF_CHECK) $(LOGIC_RESET_TEST)
+	@set -eo pipefail; \
+	for view in $(LOGIC_VIEWS); do \
+	  case $$view in rtl*) design="$(LOGIC_RTL)" ;; *) design=$(LOGIC_BUILD)/netlist_timescale.v ;; esac; \
+	  case $$view in \
+	    *_timed) cells=$(LOGIC_BUILD)/kit_cells_timed.v; flags=-gspecify ;; \
+	    *) cells=$(LOGIC_BUILD)/kit_cells.v; flags= ;; \
+	  esac; \
+	  for bench in self_check reset; do \
+	    case $$bench in \
+	      self_check) sources="$(LOGIC_SELF_CHECK)"; figures='words|bits_compared|hits_sent|hits_in_configuration|failures' ;; \
+	      reset) sources="$(LOGIC_RESET_TEST)"; figures='reset_checks|unknown_outputs|failures' ;; \
+	    esac; \
+	    run=$(LOGIC_BUILD)/$${bench}_$$view; \
+	    iverilog -g2012 -Wall $$flags -s tb_$$bench -o $$run.vvp $$sources $$design \
+	      $$cells $(LOGIC_STDCELL)/verilog/sg13g2_udp.v > $$run.iverilog.log 2>&1 \
+	      || { cat $$run.iverilog.log; exit 1; }; \
+	    if [ -s $$run.iverilog.log ]; then cat $$run.iverilog.log; exit 1; fi; \
+	    vvp -n $$run.vvp > $$run.log 2>&1 || { cat $$run.log; exit 1; }; \
+	    echo "== $$view $$bench"; \
+	    grep '^FAIL' $$run.log || true; \
+	    grep -E "^($$figures) = [0-9]+$$" $$run.log; \
+	    for figure in $${figures//|/ }; do \
+	      grep -qE "^$$figure = [0-9]+$$" $$run.log || { echo "$$run.log has no $$figure"; exit 1; }; \
+	    done; \
+	  done; \
 	done
 
 # Transistor smoke run, plain ngspice with the kit's init file. Other corners are
