@@ -5,17 +5,18 @@ SG13G2. The charge that a 50 fF silicon sensor collects from one photon is integ
 charge-sensitive amplifier (CSA). A Krummenacher constant-current reset brings the amplifier back to its
 baseline. A discriminator compares the output with a global threshold, and every hit advances one of two
 15-bit LFSR counters while the other one is read out on a serial chain. A 5-bit current DAC trims each
-channel's threshold, and a switched 2 fF MIM capacitor injects test charge for the production tester.
+channel's threshold from a register on the same chain, and a switched 2 fF MIM capacitor injects test
+charge for the production tester.
 
 ```
-            VCAL  TEST                        VTH     TRIM[4:0]
-             |     |                           |          |
-          [injection]                          |     [trim_dac]
-             | Cinj                            |          | Itrim
- sensor      v          +--[Cf]--+             v          v
+            VCAL  TEST                        VTH
+             |     |                           |
+          [injection]                          |     [trim_dac]<---------+
+             | Cinj                            |          | Itrim        | TRIM[4:0]
+ sensor      v          +--[Cf]--+             v          v              |
  50 fF --IN--+---------[csa]-----+--OUT--->[discriminator]--HIT-->[pixel_logic]--SOUT
-             |                   |                                  ^  ^  ^  ^
-             +--[krummenacher]---+   VBL, IKRUM                   CLK SEL RST_N SIN
+             |                   |                                  ^  ^  ^  ^  ^
+             +--[krummenacher]---+   VBL, IKRUM                   CLK SEL RST_N SIN CFG
  IBIAS -->[bias]--> currents and references for every block
 ```
 
@@ -41,7 +42,10 @@ from the `signoff run signoff/kaipixelcounter.toml` inside `.ci/run` on a clean 
 its 60 min time-out, and the four SEL-swap rows were refused because their deck never uses {vdd}. The
 time-out is now 90 min and the rows say that the logic deck has VDDD only, but neither change has been
 rerun. The SEL-swap figures come from `signoff sim ... sel_swap` at each corner, and the figures marked as
-reported from `signoff sim` runs of the same design at 00:25 to 00:45 UTC.
+reported from `signoff sim` runs of the same design at 00:25 to 00:45 UTC. The SEL-swap sweep was run
+again at tt, ss and ff on the logic with the trim register, with the same result, and the two logic-bench
+rows come from `signoff sim signoff/kaipixelcounter.toml logic`. The channel and quiet decks have not
+been run with the trim register yet, so their figures are from the former TRIM pins held at code 16.
 
 | row | limit | result | state |
 |---|---|---|---|
@@ -63,7 +67,9 @@ reported from `signoff sim` runs of the same design at 00:25 to 00:45 UTC.
 | shifts when readout starts during a hit (project row) | exactly 15 | 15 | met |
 | charge gain of the core alone, `signoff/core.toml` | at least 60 uV/e- | 70.9, 65.8 and 75.6 uV/e- at tt, ss and ff | met |
 | 1656 e- gain over 450 e- gain (reported) | | 0.941 to 0.972 at 1.08 V, 0.977 to 0.996 at 1.32 V | open |
-| model agreement, logic bench, flow | | not built yet | open |
+| logic bench against its reference model, failures | 0 | 0 on the RTL and the netlist, zero and timed cell delays | met in `signoff sim` |
+| unknown outputs after reset, Icarus | 0 | 0 on the RTL and the netlist, zero and timed cell delays | met in `signoff sim` |
+| model agreement, flow | | not built yet | open |
 
 The ENC is referred to the charge gain at 450 e-, the threshold, which is what an S-curve there measures.
 The discriminator fires 17.1 to 22.9 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
@@ -92,8 +98,10 @@ make check    # synthesis, pytest, the Icarus logic test, then signoff run on ev
 ```
 
 `make logic-test` runs the directed Icarus test of the counter logic on the RTL and on the synthesised
-netlist, both with zero delays and with 0.1 ns on every cell path, and `make logic-smoke` runs the
-synthesised logic alone on transistors. `make core` draws the core, writes `build/core/core.gds` and runs
+netlist, both with zero delays and with 0.1 ns on every cell path. `make logic-bench` runs the
+self-checking bench (a chain of two pixels against a reference model, with directed and fixed-seed random
+sequences) and the reset test on the same four views, and `make logic-smoke` runs the synthesised logic
+alone on transistors. `make core` draws the core, writes `build/core/core.gds` and runs
 `signoff run signoff/core.toml` (DRC, LVS, extraction and the charge gain of the core alone). `make
 crossings` runs the short benches at the crossings of `crossings/crossings.toml`, outside CI.
 
@@ -115,7 +123,7 @@ signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`,
 | VBL | baseline, 0.6 V | 1 kOhm source |
 | VTH | global threshold | 1 kOhm source, set at each corner from a 450 e- sensor pulse |
 | VCAL | injection step, rests at 0 V, 132.5 mV for 1656 e- | 50 Ohm, 1 ns edges |
-| TEST, CLK, SEL, RST_N, SIN, TRIM[4:0] | logic inputs on VDDD | 100 Ohm, 0.2 ns edges, CLK up to 50 MHz |
+| TEST, CLK, SEL, CFG, RST_N, SIN | logic inputs on VDDD | 100 Ohm, 0.2 ns edges, CLK up to 50 MHz |
 | SOUT | serial output, most significant bit first | next pixel's input (a stdcell buffer) and 20 fF |
 
 With SEL low, counter A counts hits and counter B shifts from SIN to SOUT on the rising edges of CLK, and
@@ -124,8 +132,23 @@ x^15 + x^14 + 1, so the word read back is decoded by `kaipixelcounter.lfsr`. SEL
 is low, at least 6 ns before the next rising CLK edge, because a counter turns from counting to shifting
 only once SEL has held for seven delay cells (2.2 to 3.6 ns over the corners, `make logic-smoke`). A hit
 that rises in that time after a SEL edge is lost, and one that rises before the edge is counted by the
-counter that stops, so each word reads back as N or N + 1 of its hits. TEST may change only while VCAL rests at 0 V. TRIM code 16 is the untrimmed middle, and a
-higher code lowers the threshold.
+counter that stops, so each word reads back as N or N + 1 of its hits. TEST may change only while VCAL
+rests at 0 V.
+
+The trim DAC takes its code from a 5-bit register on the same chain. While CFG is high, both counters
+hold and take no hits, every rising CLK edge shifts SIN into the register (the code most significant
+bit first), and SOUT shows the register's last bit. A column is therefore written in one pass of 5 bits a pixel, and the codes that were in it come
+out on SOUT at the same time. The first code shifted in ends up in the pixel nearest the chain's output.
+RST_N low sets code 16, the untrimmed middle, so a pixel that was never written sits untrimmed, and a
+higher code lowers the threshold. CFG may change only while CLK is low, at least 2 ns before the next
+rising CLK edge, and `make logic-smoke` moves it at exactly that wait on both edges. A hit that rises
+at a CFG edge is counted or lost.
+
+| register | bits | reset | shifts on rising CLK when | on SOUT when |
+|---|---|---|---|---|
+| counter A | 15 | 0 (count 0) | SEL high, CFG low | SEL high, CFG low |
+| counter B | 15 | 0 (count 0) | SEL low, CFG low | SEL low, CFG low |
+| trim | 5 | 10000 (code 16) | CFG high | CFG high |
 
 ## Documents
 
