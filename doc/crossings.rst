@@ -85,8 +85,9 @@ Every row is met at every crossing, so no block needed mending and no crossing b
 45 e- ENC stretch row is missed there as at the corners.
 
 The counter logic's shortest transistor bench, ``sel_swap``, ran at the same four crossings in one run of
-``signoff sim crossings/crossings.toml sel_swap`` on 2026-12-23 at 08:41 to 08:54 UTC, on the design of
-commit ee25cf1 (the logic and its deck are unchanged since). It sweeps a hit over -0.3 to +0.3 ns of both
+``signoff sim crossings/crossings.toml sel_swap`` on 2026-12-23 at 12:04 to 12:13 UTC, on the design of
+commit 52d18a4, with the trim register. On the logic before the register (commit ee25cf1, 08:41 to
+08:54 UTC) the same sweep also gave 0 in each of the first four rows, with 29, 31, 31 and 29 lost hits. It sweeps a hit over -0.3 to +0.3 ns of both
 SEL edges in 20 ps steps and reads each word back on SOUT.
 
 .. list-table::
@@ -118,10 +119,10 @@ SEL edges in 20 ps steps and reads each word back on SOUT.
      - 0
      - 0
    * - Hits lost after a SEL edge, reported
-     - 29
-     - 31
-     - 31
-     - 29
+     - 19
+     - 24
+     - 26
+     - 19
 
 The lost hits are those that rise while SEL's delayed copy has not yet reached the counters, as the
 README's timing rules for SEL describe. Not run at the crossings: the trim search and the whole-channel

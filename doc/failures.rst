@@ -146,6 +146,30 @@ Flop preload in the SEL-swap deck
    ``.ic`` holds the node through the transient's operating point and serves. An ``alterparam`` with
    ``reset`` re-parses the netlist (about 3 s a step), so the deck alters the SEL and HIT sources instead.
 
+Hit lost at a CFG edge in the logic bench
+   On timed cells the self-checking bench read counts of 2 and 6 where its reference model read 3 and 7.
+   Its directed part raised HIT at the instant CFG fell, and on timed cells the count gate opens about
+   0.2 ns after CFG, so that hit is lost by design, while the zero-delay model counted it. The directed
+   hits now keep the same guard after every control edge as the random ones.
+
+Trim flop named after an internal net
+   The flop that holds trim bit 4 came out of synthesis as ``Xnet28_dfrbp_1``, a name that changes whenever
+   Yosys numbers its nets again, because the bit is taken from the flop's Q_N and its Q is unnamed. The
+   netlist converter now names a cell after a named output net (``Xtrim4_dfrbp_1``).
+
+Flow: clock tree blocked by kept cells
+   Clock-tree synthesis stopped with ODB-0370 on the clock pin of a shift gate, because every synthesised
+   cell was marked do-not-touch. Only the delay cells are kept now. It then stopped on the delay chain's
+   input, because the hit clock was defined on the HIT port and the tree tried to buffer HIT; the hit clock
+   is now defined on the hit-pulse gate's output. Kept cells are also skipped by global_connect, which left
+   the delay cells without supplies, so the hook connects the supplies before marking them.
+
+Flow: SEL to SOUT setup
+   SOUT was first asked to settle 5 ns after the rising edge, while SEL, which may come up to 4 ns after
+   the falling edge, switches SOUT's mux at about 14 ns: -9.5 ns of slack. SIN and SOUT now share one
+   budget for the pixel chain, with SOUT settled 16 ns into the cycle and SIN arriving by then. In this
+   OpenROAD ``report_worst_slack -corner`` is refused (STA-0562), since corners are scenes now.
+
 Whole channel
 -------------
 
@@ -364,6 +388,39 @@ Clock cycles of the quiet deck
    the real hit counted and no pattern error, in 887 s and 39,667 points, with OUT's largest excursion
    at 2.53 mV, chip ground's at 5.13 mV, a margin of 414 e- and the analog power at 15.95 uW (420 e- and
    15.95 uW in the deck as it stands).
+
+Unpowered trim register at the operating point
+   With the trim register in the logic, the whole channel's operating point failed Newton and the
+   transient fallback at tt, with every node NaN. VDDD is 0 V there, so the register and the DAC sit at
+   code 0 and not at 16, and the starting guess of the DAC's bit-4 sink (0.44 V, for code 16) no longer
+   fitted. The guesses now hold code 0 (trim4_n at VDDA, sink4 at 0.31 V), and the register takes code 16
+   from the reset as VDDD comes up, by 150 ns at tt, ss and ff (a 300 ns cut of the channel deck).
+
+Model
+-----
+
+Reset law on the lagged OUT alone
+   With the reset read as (IKRUM/2) tanh((OUT - VBL)/2nUT) on the lagged OUT, the model's charge gain read
+   2.7%, 0.2% and 5.5% low at tt, ss and ff. The Krummenacher pair's tail node lags OUT by 82 to 92 ns in
+   small signal, and the sense device's gate capacitance kicks it on fast edges. The model has the tail
+   node as a state with that time constant and a kick term, both fitted to the closed-loop AC response;
+   the lag without the kick read 9 to 14% high. A fit of the plain form left a 28% residual, so the fit now
+   refuses any residual over 10%.
+
+Model discriminator firing on short excursions
+   A discriminator state with no input pole fired on every brief excursion above VTH, and the model's
+   S-curve read 390 e- at tt. The pair's pole, solved together with the state's time constant from two
+   step delays, gives 408 e-.
+
+Model hysteresis measured after it had fallen
+   With the planted hysteresis slip the model bench stopped with no figure, since its downward ramp began
+   6 mV below VTH and a narrow hysteresis had already let HIT fall. The ramp now starts 6 mV above VTH.
+
+Injection capacitance at ff and 70 C
+   The model bench reads the capacitance from VCAL to IN with IN held as 3.09 fF at 100 kHz, 2.12 fF at
+   1 MHz and 1.83 fF at 10 MHz at ff and 70 C, against 2.03 to 1.98 fF over the same range at tt. The
+   injection's off-NMOS midpoint leaks when hot, so the charge of a VCAL step depends on its time scale.
+   The model takes the 1 MHz value. Not mended yet.
 
 Layout
 ------
