@@ -422,6 +422,16 @@ Injection capacitance at ff and 70 C
    injection's off-NMOS midpoint leaks when hot, so the charge of a VCAL step depends on its time scale.
    The model takes the 1 MHz value. Not mended yet.
 
+Channel stop at HIT's rising edge with the trim register
+   With the trim register in the logic, the channel deck counted 64 at tt and ss but stopped with a time
+   step too small at 24.28 us at ff, 27.7 ns after a falling VCAL edge, inside the breakpoint window where
+   HIT rises (``signoff sim ... channel`` on commit 52d18a4). The same deck with a 5 ns largest step stopped
+   at 3.777 us, again as HIT began to rise, with steps of 0.12 ns just before. The register adds five
+   flops and a clock gate, and the hit gates now also take CFG, so more of the logic moves on that edge.
+   At ff, whole frames run by ngspice alone: a 0.25 ns comb in every window counted 64 in 2062 s and
+   87,711 points, and a 0.25 ns comb only where HIT rises (after each falling VCAL edge) counted 64 in
+   1762 s and 71,960 points. The deck keeps the second.
+
 Layout
 ------
 
