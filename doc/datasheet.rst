@@ -1,0 +1,295 @@
+kaipixelcounter datasheet
+=========================
+
+kaipixelcounter is one single-photon-counting channel of an industrial X-ray line-scan chip on IHP
+SG13G2. A 50 fF silicon sensor delivers the charge of a photon to IN. A gain-boosted charge-sensitive
+amplifier turns it into a pulse of about 70 uV/e- on OUT, and a Krummenacher constant-current reset brings
+OUT back to the baseline VBL in under 310 ns. A discriminator compares OUT with the global threshold VTH,
+which each channel trims with a 5-bit current DAC, and every hit advances one of two 15-bit LFSR counters
+while the other is read out on the serial chain. A switched MIM capacitor injects test charge from VCAL,
+so that the production tester can measure each channel's threshold and noise with an S-curve.
+
+.. image:: core_layout.png
+
+The drawn core (amplifier, reset and injection) measures 73.9 x 25.7 um. The bias, discriminator, trim
+DAC and counter logic are simulated from their schematics and the synthesised netlist, and the on-chip
+decoupling (20 pF on VDDD, 10 pF on VDDA, 1 pF each on VTH and VBL) belongs to the channel.
+
+Typical figures
+---------------
+
+These are the figures at tt (1.20 V, 27 C) unless a range is given. The ranges cover tt, ss (1.08 V, 0 C)
+and ff (1.32 V, 70 C), each at 0 and 70 C and at 1.08 and 1.32 V.
+
+=============================================  ==========================  ===========================
+quantity                                       figure                      condition
+=============================================  ==========================  ===========================
+charge gain                                    63.4 to 75.7 uV/e-          1656 e-, 50 fF at IN
+output above 10% of its peak                   243 to 309 ns               1656 e-
+ENC, estimated from .noise                     58.9 to 69.7 e- rms         50 fF at IN
+threshold dispersion after trim                7.0 to 7.7 e- rms           30 mismatch samples a corner
+analog power                                   15.9 uW                     tt, quiet, no clock running
+input rate of the highest count rate           1/tau, 3.7 MHz              tau = 268 ns at tt, model
+=============================================  ==========================  ===========================
+
+Pins
+----
+
+==================================  ====================================================================
+pin                                 function
+==================================  ====================================================================
+VDDA, VDDD                          analog and logic supplies, 1.08 to 1.32 V each, each on its own bond
+GND                                 ground of both domains, one shared bond
+IN                                  sensor input
+IBIAS                               bias current, 1 uA into the pin
+IKRUM                               reset current, 3 nA drawn out of the pin
+VBL                                 baseline, 0.6 V
+VTH                                 global threshold, about 31 mV above VBL for 450 e-
+VCAL                                injection line, rests at 0 V, the falling edge injects
+TEST                                connects the injection capacitor to VCAL while high
+CLK                                 shift clock, up to 50 MHz
+SEL                                 selects the counter that counts (A while low)
+CFG                                 shifts the trim register while high, both counters hold
+RST_N                               clears both counters to 0 and sets trim code 16 while low
+SIN, SOUT                           serial chain in and out, most significant bit first
+==================================  ====================================================================
+
+Operating conditions
+--------------------
+
+==================================  ==========================  ==========================================
+quantity                            range                       note
+==================================  ==========================  ==========================================
+VDDA, VDDD                          1.08 to 1.32 V              independent of each other
+temperature                         0 to 70 C
+IBIAS                               1 uA                        chosen once, every figure is at this value
+IKRUM                               3 nA                        chosen once, every figure is at this value
+VBL                                 0.6 V
+CLK                                 up to 50 MHz
+SEL and CFG edges                   while CLK is low            SEL at least 6 ns, CFG at least 2 ns before
+                                                                the next rising CLK edge
+TEST edges                          while VCAL rests at 0 V     so the switched plate never moves
+==================================  ==========================  ==========================================
+
+Modes
+-----
+
+While CFG is low, SEL low lets counter A count hits while counter B shifts from SIN to SOUT on each rising
+CLK edge, and SEL high swaps them. A counter turns from counting to shifting only after SEL has held for
+seven delay cells (2.2 to 3.6 ns), so a hit that rises within that time after a SEL edge is lost and one
+just before it is counted by the counter that stops. A word therefore reads back as N or N + 1 of its hits.
+The counters follow the 15-bit XNOR LFSR x^15 + x^14 + 1 from the all-zero state, which is count 0, and
+``kaipixelcounter.lfsr`` decodes a word. Shifting zeros in while reading clears the counter for its next
+frame.
+
+While CFG is high, both counters hold and take no hits, each rising CLK edge shifts SIN into the 5-bit
+trim register, and SOUT shows its last bit, so a column is written and its old codes read back in one pass
+of 5 bits a pixel. Code 16 is the untrimmed middle and a higher code lowers the threshold by about 25 e-
+a step.
+
+With TEST high the injection capacitor's plate follows VCAL, and each falling VCAL edge of 132.5 mV
+injects 1656 e- at typical (2.02 fF). The rising edge injects the same charge of the other sign.
+
+Electrical characteristics
+--------------------------
+
+Every figure is from the extracted core in the channel. Ranges are over the crossings of each corner (0
+and 70 C, 1.08 and 1.32 V). The short benches ran in the ``signoff run`` inside ``.ci/run`` on commit
+81f2908 (2026-12-23, 09:00 to 09:29 UTC); the whole-channel decks ran with the trim register by
+``signoff sim`` on commit 52d18a4 (2026-12-23, 11:53 to 12:25 UTC); the model figures come from
+``signoff sim ... model`` and ``rate`` on commit da5245f, and the discriminator timing from ``signoff
+sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14 10
+
+   * - quantity (limit)
+     - tt
+     - ss
+     - ff
+     - unit
+     - state
+   * - charge gain at 1656 e- (at least 60)
+     - 66.3 to 71.6
+     - 63.4 to 67.5
+     - 69.8 to 75.7
+     - uV/e-
+     - met
+   * - output above 10% of its peak at 1656 e- (at most 400)
+     - 254 to 299
+     - 263 to 309
+     - 243 to 286
+     - ns
+     - met
+   * - ENC, estimated from .noise (at most 80)
+     - 59.7 to 69.1
+     - 60.3 to 69.7
+     - 58.9 to 68.4
+     - e- rms
+     - met
+   * - ENC, stretch (at most 45)
+     - 59.7 to 69.1
+     - 60.3 to 69.7
+     - 58.9 to 68.4
+     - e- rms
+     - missed
+   * - amplifier phase margin (at least 60)
+     - 87.6 to 91.4
+     - 88.9 to 92.5
+     - 86.0 to 89.9
+     - deg
+     - met
+   * - booster phase margin (at least 60)
+     - 73.6 to 74.7
+     - 73.2 to 74.4
+     - 74.0 to 75.0
+     - deg
+     - met
+   * - start-up to 2 mV (at most 1000)
+     - 53 to 71
+     - 50 to 117
+     - 49 to 66
+     - us
+     - met
+   * - baseline less VBL (within 5)
+     - -1.03 to -0.73
+     - -0.49 to -0.33
+     - -2.40 to -1.78
+     - mV
+     - met
+   * - 1656 e- gain over 450 e- gain
+     - 0.945 to 0.995
+     - 0.952 to 0.988
+     - 0.941 to 0.996
+     -
+     - open
+   * - counts after 64 pulses of 1656 e- (exactly 64)
+     - 64
+     - 64
+     - 64
+     - counts
+     - met
+   * - false hits while the other counter shifts (0)
+     - 0
+     - 0
+     - 0
+     - counts
+     - met
+   * - threshold margin left while the other counter shifts
+     - 415
+     - 426
+     - 390
+     - e-
+     -
+   * - analog power (at most 20, tt)
+     - 15.9
+     - 13.1
+     - 18.9
+     - uW
+     - met
+   * - threshold dispersion before trim
+     - 83.5
+     - 89.0
+     - 78.6
+     - e- rms
+     -
+   * - threshold dispersion after trim (at most 35)
+     - 7.0
+     - 7.7
+     - 7.5
+     - e- rms
+     - met
+   * - discriminator hysteresis (at least 10)
+     - 12.7
+     - 11.0
+     - 14.8
+     - mV
+     - met
+   * - HIT delay after OUT crosses VTH, 1656 e-
+     - 19.8
+     - 17.1
+     - 22.9
+     - ns
+     -
+   * - smallest charge that fires at the calibrated VTH
+     - 492
+     - 479
+     - 496
+     - e-
+     -
+   * - injection capacitance at 1 MHz, IN held
+     - 2.01
+     - 2.15
+     - 2.12
+     - fF
+     -
+   * - model charge gain against the transistors (within 5)
+     - 2.45
+     - 3.56
+     - 1.87
+     - %
+     - met
+   * - S-curve on the model, 50% point and noise
+     - 408, 59
+     - 394, 54
+     - 431, 65
+     - e-
+     -
+
+The ENC is referred to the charge gain at 450 e-, the threshold. The stretch ENC of 45 e- is missed at
+every corner, mainly through the reset's own shot noise and the slow mirror. The gain at 1656 e- is up to
+5.9% below the gain at 450 e- at 1.08 V, because OUT's headroom towards VDDA is short for a 120 mV pulse;
+three changes of the load and cascode bought no range, so the row stays open (doc/failures.rst). The
+model's count rate follows Nin exp(-Nin tau) within 6.5% up to Nin = 1/tau at tt (stretch limit 10%).
+
+The counter logic passes its self-checking Icarus bench with no failure and no unknown output after reset,
+on the RTL and on the synthesised netlist, and the kit's stock OpenROAD flow routes it with no violation
+and 1.14 and 0.24 ns of setup and hold slack at the slow corner and 1.57 and 0.15 ns at the fast one, with a
+5% derate (``signoff sim ... flow logic`` on commit 52d18a4).
+
+Plots
+-----
+
+.. image:: pulse_output.png
+
+.. image:: enc.png
+
+.. image:: trim_threshold.png
+
+.. image:: scurve.png
+
+``make plots`` makes them from one run of the pulse, noise and trim benches and the model's S-curves
+(doc/plots.rst names that run). The pulse plot shows each corner at 70 C and 1.08 V, where gain and width
+are at their worst.
+
+Tester procedures
+-----------------
+
+S-curve. Set VTH at the wanted threshold, TEST high, and load the channel with no sensor charge. Step VCAL
+from 10 to 100 mV in 1 mV steps and send 100 pulses a step at 2 MHz, each 250 ns high with 1 ns edges,
+reading the count after each step. The injected charge is VCAL times Cinj, 12.5 e-/mV at tt with 2.01 fF,
+13.4 e-/mV at ss and 13.3 e-/mV at ff. An error function fitted to the hit fraction gives the threshold
+(its 50% point) and the noise (its sigma). On the model, ``python -m kaipixelcounter.scurve --vcal
+0.010:0.100:0.001 --pulses 100 --corner ss`` does the same. Note that the 50% point of a VCAL S-curve lies
+20 to 56 e- below the static threshold that a sensor charge sees, because each pulse's rising edge leaves
+OUT above its baseline when the falling edge injects 250 ns later.
+
+Trim. Measure each pixel's threshold at code 16 (after reset), then turn the thresholds into codes with
+``python -m kaipixelcounter.trim FILE --step STEP``, where STEP is the measured trim step in e- (about 25
+e-) and FILE holds one threshold a line. Codes beyond 0 to 31 are clamped and flagged. Write the codes with
+CFG high, 5 bits a pixel, the code of the pixel nearest SOUT first, and read back the codes of the former
+pass on SOUT at the same time. In the fixed-seed mismatch run the trimmed spread is 7.0 to 7.7 e- rms.
+
+Limits of this release
+----------------------
+
+- Threshold under count rate: the slow mirror of the reset settles to the mean signal current, so under a
+  steady train of 1656 e- hits at 2 MHz the baseline falls and the threshold rises. After 40 such hits the
+  baseline had fallen by 8.7 mV and a 450 e- probe needed 548 e- to reach VTH, about 100 e- more, on the
+  schematic core at tt (one run of a short deck outside the benches). No bench holds this figure yet.
+- Output range at 1.08 V, as above.
+- The injection capacitance at ff and 70 C depends on the time scale of the VCAL step (3.09 fF at 100 kHz,
+  2.12 fF at 1 MHz, 1.83 fF at 10 MHz), so the S-curve's charge calibration at that corner holds for the
+  2 MHz pulse train only.
+- The whole-channel decks take 26 to 28 min of CPU a corner against the plan's 20 min.

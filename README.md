@@ -67,8 +67,8 @@ sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on 
 | model count rate against Nin*exp(-Nin*tau), stretch | within 10% | 6.5% at tt | met in `signoff sim` |
 | S-curve on the model, threshold and noise (reported) | | 408 and 59 e- at tt, 394 and 54 e- at ss, 431 and 65 e- at ff | |
 | stock OpenROAD flow, route violations | exactly 0 | 0 | met in `signoff sim` |
-| setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.380 and 0.499 ns | met in `signoff sim` |
-| setup and hold slack at the fast corner, 5% derate | at least 0 ns | 1.671 and 0.150 ns | met in `signoff sim` |
+| setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.141 and 0.235 ns | met in `signoff sim` |
+| setup and hold slack at the fast corner, 5% derate | at least 0 ns | 1.570 and 0.150 ns | met in `signoff sim` |
 | logic bench against its reference model, failures | 0 | 0 on the RTL and the netlist, zero and timed cell delays | met in `signoff sim` |
 | unknown outputs after reset, Icarus | 0 | 0 on the RTL and the netlist, zero and timed cell delays | met in `signoff sim` |
 
@@ -80,11 +80,12 @@ count, and reads chip ground within 2.9 to 8.0 mV of bench ground and OUT within
 baseline while the other counter shifts, which leaves 394 to 428 e- of the 450 e- threshold. Run with its
 step control tightened at tt, it reads OUT 0.35 mV further out and leaves 414 e- (doc/failures.rst).
 
-The flow rows come from `signoff sim signoff/kaipixelcounter.toml flow` on the RTL of commit 81f2908. The
-routed block is timed at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners on the
-flow's own extraction. The tightest setup paths start at SEL, through its seven delay cells into a shift
-clock gate at the slow corner and through the SOUT mux at the fast one. The tightest hold path is the LFSR
-feedback into a counter's first flop at the fast corner.
+The flow and logic-bench rows come from `signoff sim signoff/kaipixelcounter.toml flow logic` on the RTL
+of commit 52d18a4, with the trim register (2026-12-23, 12:25 UTC). The routed block is timed at the flow's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners on the flow's own extraction. On the RTL
+before the trim register the tightest setup paths started at SEL, through its seven delay cells into a
+shift clock gate at the slow corner and through the SOUT mux at the fast one, and the tightest hold path
+was the LFSR feedback into a counter's first flop at the fast corner.
 
 Each whole-channel deck is one run. Its operating point comes from Newton steps alone, with VDDD held at
 0 V and VTH parked 100 mV above VBL. VDDD comes up from 20 to 120 ns with RST_N low, a 450 e- charge at
@@ -198,6 +199,7 @@ at a CFG edge is counted or lost.
 
 ## Documents
 
+- `doc/datasheet.rst`: the channel's datasheet, with its pins, modes, figures at each corner and the tester's procedures.
 - `doc/design_review.rst`: the findings of the plan's review, each with the test or run that covers it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: each block's shortest bench at the crossings beyond the locked corners.
