@@ -69,6 +69,9 @@ xch in vcal vth vbl ibias ikrum test clk sel rst_n sin cfg sout vdda vddd vss ch
 .nodeset v(xch.xfront.xcore.xamp_x)=0.16 v(xch.xfront.xcore.xamp_shift)=0.57
 .nodeset v(xch.xfront.xcore.xamp_top)=0.84 v(xch.xfront.xcore.xamp_middle)=0.6
 .nodeset v(xch.xfront.xcore.xreset_tail)=0.91 v(xch.xfront.xcore.xreset_slow)=0.51
+.nodeset v(xch.xfront.xcore.xreset_dump)=0.51 v(xch.xfront.xcore.xreset_sense)=0.51 v(xch.xfront.xcore.xreset_half)=0.51
+.nodeset v(xch.xfront.sample)={vdd} v(xch.xfront.sample_n)=0
+.nodeset v(xch.xfront.xdisc.stretch)=0
 .nodeset v(xch.xfront.xdisc.tail)=0.31 v(xch.xfront.trim)=0.46 v(xch.xfront.trimref)=0.31
 .nodeset v(xch.xfront.xdisc.hit_n)=1.01 v(xch.xfront.xdisc.sharp_n)={vdd} v(xch.xfront.xdisc.hys)=0.53
 .nodeset v(xch.xfront.xdac.trim0_n)={vdd} v(xch.xfront.xdac.trim1_n)={vdd}

@@ -1,4 +1,4 @@
-* pulse: charge gain, width and injected charge of the amplifier core
+* pulse: charge gain, width and baseline of the amplifier core
 
 * supplies through the bond models
 * Each bond inductor has 1 kOhm across it. Its corner is 160 GHz, far above every edge here, and
@@ -36,12 +36,6 @@ rtrimhigh trim_high_source trim_high 100
 .include $ROOT/cells/core.sp
 .include $ROOT/benches/core_loads.inc
 
-* charge meter: a second injection cell into an ideal virtual ground at the IN level
-* This is the injection cell's schematic, which holds none of the layout's capacitance across the small
-* MIM, so it reads about 18% below the drawn core's own injection.
-xmeter meter vcal test test_n vss injection
-vmeter meter 0 0.3
-
 * The 1 pS shunt on every node gives the floating capacitor midpoints a defined DC level, without
 * which the operating point fails at some ss crossings. It adds under 1.5 pA anywhere. With the
 * thick-oxide slow mirror, gmin stepping at ss, 1.08 V and 0 C needs more than the default 100 Newton
@@ -55,7 +49,7 @@ vmeter meter 0 0.3
 
 .control
 set num_threads=1
-save v(out) i(vmeter) v(vdda) v(in) v(xcore.xreset.tail)
+save v(out) v(vdda) v(in) v(xcore.xreset.tail)
 run
 
 * OUT against time for the datasheet plots
@@ -88,15 +82,11 @@ meas tran reset_low min reset_vsd from=1u to=3.2u
 meas tran base450 avg v(out) from=4.3u to=4.49u
 meas tran top450 max v(out) from=4.5u to=5.3u
 
-* injected charge of the falling VCAL edge
-meas tran qinj integ i(vmeter) from=2.74u to=2.9u
-
 if t10 > 0 and t90 > 0 and tfall > 0 and abs(base - 0.6) < 0.05
   let gain = amp/1656*1e6
   let width = (tfall - t10)*1e9
   let rise = (t90 - t10)*1e9
   let under = (base - bottom)*1e3
-  let inj = abs(qinj)/1.602177e-19
   let gain450 = (top450 - base450)/450*1e6
   let ratio = gain/gain450
   let offset = 1000*(base - 0.6)
@@ -108,7 +98,6 @@ if t10 > 0 and t90 > 0 and tfall > 0 and abs(base - 0.6) < 0.05
   echo "width_ns = $&width"
   echo "rise_ns = $&rise"
   echo "undershoot_mv = $&under"
-  echo "inj_e = $&inj"
   echo "out_min_v = $&vcal_low"
   let tail_mv = 1000*tail_low
   let reset_mv = 1000*reset_low

@@ -32,14 +32,14 @@ rtrimhigh trim_high_source trim_high 100
 * driven node. The loop gain is T = -(i2 + v1)/(1 + i2 + v1), with v1 the driven node in the voltage run
 * and i2 the probe current toward the driven node in the current run.
 xbias ibias pload pcas vdda vss bias
-xcore in gate out boost cascode vcal test test_n vbl ikrum pload pcas vdda vss core
+xcore in gate out boost cascode vcal test test_n vbl ikrum sample sample_n pload pcas vdda vss core
 vcsa gate in dc 0 ac 0
 icsa 0 gate dc 0 ac 0
 vboost cascode boost dc 0 ac 0
 iboost 0 cascode dc 0 ac 0
 
 * loads on OUT
-xdisc out vth trim trimref hit ibias vdda vss discriminator
+xdisc out vth trim trimref hit sample sample_n ibias vdda vss discriminator
 xdac trim_low trim_low trim_low trim_low trim_high trim trimref ibias vdda vss trim_dac
 chit hit vss 5f ; logic input and wiring, estimate
 

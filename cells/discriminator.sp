@@ -1,5 +1,5 @@
 * discriminator: NMOS pair with mirror load, gain stage, inverter and switched hysteresis
-.subckt discriminator out vth trim trimref hit nbias vdda vss
+.subckt discriminator out vth trim trimref hit sample sample_n nbias vdda vss
 
 * tail, six bias units
 xtail0 tail nbias vss vss sg13_lv_nmos w=2u l=2u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 ; bias unit
@@ -41,4 +41,16 @@ xinv3_n hit sharp_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd
 xhys_src hys nbias vss vss sg13_lv_nmos w=2u l=2u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 ; bias unit
 xhys_on trim hit hys vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 ; switch
 xhys_off vdda sharp_n hys vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 ; switch
+
+* sample pulses for the reset's slow mirror
+* STRETCH is pulled up while HIT is high and falls at a bias-copy current after it, so SAMPLE returns
+* about 90 ns after HIT falls, once OUT is back within a few mV of its baseline. The inverter is long
+* because its input ramps slowly through its trip point.
+xstretch_up stretch sharp_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 ; strong against the sink
+xstretch_dn stretch nbias vss vss sg13_lv_nmos w=0.5u l=2u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 ; an eighth of a bias unit, sets the stretch
+xstretch_cap vss stretch vss vss sg13_lv_nmos w=0.7u l=0.7u ad=2.38e-13 as=2.38e-13 pd=2.08e-6 ps=2.08e-6 ; MOS capacitor, with the sink about 90 ns
+xsample_p sample stretch vdda vdda sg13_lv_pmos w=0.15u l=1u ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 ; long, limits the crossing current
+xsample_n sample stretch vss vss sg13_lv_nmos w=0.15u l=1u ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 ; long, limits the crossing current
+xsamplen_p sample_n sample vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 ; complement for the steering switches
+xsamplen_n sample_n sample vss vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 ; complement for the steering switches
 .ends discriminator

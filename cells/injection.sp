@@ -3,10 +3,10 @@
 
 * series capacitors
 * The minimum MIM alone is 2.13 fF, so it is put in series with a larger MIM. Its 1.64 um TopMetal1
-* landing adds about 0.94 fF across it in the layout, so the pair is sized on the extracted core: 2.02 fF
-* from VCAL to IN at tt (1.91 at bcs, 2.12 at wcs), and 1.64 fF on this schematic alone.
+* landing adds about 0.94 fF across it in the layout, so the pair is sized on the extracted core, where
+* the injection bench reads 1656 e- for 132.5 mV at tt (2.00 fF), 1763 e- at ss and 1584 e- at ff.
 xcsmall in middle cap_cmim w=1.14u l=1.141u
-xcbig middle plate cap_cmim w=2.2u l=2.2u
+xcbig middle plate cap_cmim w=1.6u l=1.6u
 
 * midpoint DC path
 * An off NMOS (gate on vss) keeps the midpoint at the plate's DC level with a resistance of many GOhm.

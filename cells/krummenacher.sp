@@ -1,5 +1,5 @@
-* krummenacher: constant-current reset with a slow balance mirror
-.subckt krummenacher in out vbl ikrum vdda vss
+* krummenacher: constant-current reset with a sampled slow balance mirror
+.subckt krummenacher in out vbl ikrum sample sample_n vdda vss
 
 * tail from the IKRUM pin
 xdiode ikrum ikrum vdda vdda sg13_lv_pmos w=2u l=4u ad=5.8e-13 as=5.8e-13 pd=4.58e-6 ps=4.58e-6 ; long for matching at nA
@@ -8,7 +8,7 @@ xtail tail ikrum vdda vdda sg13_lv_pmos w=2u l=4u ad=5.8e-13 as=5.8e-13 pd=4.58e
 * PMOS pair
 * xreset sources into IN from a tail on vdda. With an NMOS pair the reset device runs out of Vds,
 * because IN and the tail both sit near one Vgs.
-xsense slow out tail tail sg13_lv_pmos w=0.5u l=1u ad=1.45e-13 as=1.45e-13 pd=1.58e-6 ps=1.58e-6 ; small gate, light load on OUT
+xsense sense out tail tail sg13_lv_pmos w=0.5u l=1u ad=1.45e-13 as=1.45e-13 pd=1.58e-6 ps=1.58e-6 ; small gate, light load on OUT
 xreset in vbl tail tail sg13_lv_pmos w=0.5u l=1u ad=1.45e-13 as=1.45e-13 pd=1.58e-6 ps=1.58e-6 ; matches the OUT side
 
 * slow balance mirror
@@ -21,4 +21,18 @@ xmdiode slow slow vss vss sg13_hv_nmos w=2u l=4u ad=5.8e-13 as=5.8e-13 pd=4.58e-
 xhold slow vss cap_cmim w=20u l=20u ; 0.6 pF, sets the slow pole
 xholdmos vss slow vss vss sg13_lv_nmos w=4u l=4u ad=1.16e-12 as=1.16e-12 pd=8.58e-6 ps=8.58e-6 ; MOS capacitor under the MIM
 xmout in slow vss vss sg13_hv_nmos w=2u l=4u ad=5.8e-13 as=5.8e-13 pd=4.58e-6 ps=4.58e-6 ; matches the diode
+
+* sampled balance
+* Hits bring charge of one sign, and while a pulse is returned the sense current falls to nothing. A
+* mirror that averaged it would settle to the mean signal current and pull the baseline down with the
+* count rate, by about 150 e- of threshold at 2 MHz. So while SAMPLE is low (from HIT's rising edge until
+* OUT is back within a few mV) the sense current goes to a dummy diode and a half-tail replica feeds the
+* mirror diode instead. Only switching the diode node off its hold capacitor did not help: the diode
+* kept drawing IKRUM/2 from its own node, and the hold capacitor paid it back on reconnection.
+xhalf half ikrum vdda vdda sg13_lv_pmos w=1u l=4u ad=2.9e-13 as=2.9e-13 pd=2.58e-6 ps=2.58e-6 ; half the tail, IKRUM/2
+xdump dump dump vss vss sg13_hv_nmos w=2u l=4u ad=5.8e-13 as=5.8e-13 pd=4.58e-6 ps=4.58e-6 ; as the mirror diode, so the parked branch sits at its level
+xsense_on slow sample sense vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 ; small, little charge onto the diode node
+xsense_off dump sample_n sense vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 ; small, little charge onto the diode node
+xhalf_on slow sample_n half vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 ; small, little charge onto the diode node
+xhalf_off dump sample half vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 ; small, little charge onto the diode node
 .ends krummenacher

@@ -7,7 +7,7 @@ equations, and reported each fault together with the case that shows it. Each fi
 before the first circuit was drawn, and no limit of the specification was eased. A second reading of the
 plan later added the cases R2-1 and R2-2, which were checked by simulation on the first cut. The review of
 the first cut, which ran the whole channel and read every cell, bench and the logic, added R3-1 to R3-10,
-and the review of the drawn core in the channel added R4-1 to R4-4, of which R4-4 is taken up so far.
+and the review of the drawn core in the channel added R4-1 to R4-4.
 
 The last column gives the state with the run that gave it. The core (amplifier, reset and injection) is
 drawn and every bench simulates its extraction; the other blocks are schematics with estimated wire
@@ -173,7 +173,9 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Met: on the extracted core the channel counts 64 and the quiet deck 0 at tt, ss and ff in ``.ci/run``
        on commit 81f2908 (09:00 to 09:29 UTC). Tightened at tt, the channel deck (a 0.25 ns comb, a 5 ns
        largest step) counted 64 in 89,390 time points against 59,643, and the quiet deck (default chgtol,
-       a 2.5 ns largest step, every comb spacing halved) counted 0 in 39,667 against 11,348.
+       a 2.5 ns largest step, every comb spacing halved) counted 0 in 39,667 against 11,348. With the
+       trim register and 0.25 ns corners where HIT rises, the channel deck tightened the same way counted
+       64 at tt and ff in 111,039 and 112,505 points (``signoff sim`` on commit 16897da).
    * - R3-2
      - The supply network rings: each clock edge excites 1 nH against 20 pF at about 1.1 GHz with a Q near
        3.5, the simulator follows every ring, and chip ground moves by 2.7 mV at a counter clock edge.
@@ -260,6 +262,36 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Open: ``.ci/run`` on commit 81f2908 took 28.8 min on 8 cores. The channel deck took 27.2, 26.3 and
        27.0 min of CPU at tt, ss and ff against the plan's 20 min, and the quiet deck 7.0, 6.9 and 7.6 min
        against 10 min (see R4-4).
+   * - R4-1
+     - Hits of one sign pull the baseline down with the count rate: under 40 hits of 1656 e- at 2 MHz a
+       450 e- probe read 151, 141 and 177 e- of threshold above a 450 e- reference at tt, ss and ff, since the slow mirror settles
+       to the sense current's mean, pulses included.
+     - Serious: pixels under different flux differ by more than the trimmed dispersion
+     - The slow mirror's balance is sampled. The discriminator sends SAMPLE low from HIT's rising edge until
+       about 90 ns after its falling edge, and meanwhile the sense current goes to a dummy diode and a
+       half-tail replica feeds the mirror diode. Cutting the diode off its hold capacitor was tried first
+       and made it worse (doc/failures.rst).
+     - ``rate_shift`` bench and project row ``threshold_shift`` (within 35 e-) at tt, ss and ff
+     - Open, improved: 66, 69 and 91 e- at tt, ss and ff on the extracted core, -12 to -17 e- on the
+       schematic of the same circuit (``signoff sim ... rate_shift``). The steering nodes of the drawn core
+       couple through long tracks; the row is pending.
+   * - R4-2
+     - No transistor run lets HIT fall by the reset's own decay with the logic running, nor counts a
+       near-threshold hit, and the quiet margin compared VTH's average with OUT's maximum.
+     - Moderate to serious
+     - QUIET_FIX
+     - ``quiet`` at tt, ss and ff, row ``no_false_hits``
+     - QUIET_STATE
+   * - R4-3
+     - The drawn core's injection had no bench: the pulse deck metered a schematic injection cell 18% low,
+       and the drawn capacitance came from one .ac run.
+     - Moderate: the tester's electrons rest on it
+     - An ``injection`` bench holds IN at its operating level and OUT at VBL by sources and integrates the
+       charge of a 132.5 mV VCAL step. The pulse deck's meter is gone. The large MIM of the pair is 1.6 um
+       square, sized on that bench.
+     - Project row ``injected_charge`` (1656 e- within 3%) at tt; ss and ff printed
+     - Met: 1656, 1763 and 1584 e- at tt, ss and ff, 12.50, 13.31 and 11.96 e-/mV (``signoff sim ...
+       injection``).
    * - R4-4
      - On a clean clone the quiet deck at tt did not finish inside its 30 min time-out, twice. The frame's
        operating point, taken a second time with VTH a few mV above the baseline, failed gmin stepping and

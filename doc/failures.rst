@@ -430,7 +430,9 @@ Channel stop at HIT's rising edge with the trim register
    flops and a clock gate, and the hit gates now also take CFG, so more of the logic moves on that edge.
    At ff, whole frames run by ngspice alone: a 0.25 ns comb in every window counted 64 in 2062 s and
    87,711 points, and a 0.25 ns comb only where HIT rises (after each falling VCAL edge) counted 64 in
-   1762 s and 71,960 points. The deck keeps the second.
+   1762 s and 71,960 points. The deck keeps the second. Tightened (every comb spacing halved and a 5 ns
+   largest step), the kept deck counted 64 at tt in 111,039 points and at ff in 112,505 points, 59.3 and
+   58.6 min of CPU (``signoff sim ... channel --corner ff,tt`` on commit 16897da).
 
 Layout
 ------
@@ -476,3 +478,52 @@ Injection charge of the extracted core
    wcs) and 1.64 fF on the schematic alone. At that size the kit's MIM cell draws its own TopMetal1
    under the 1.64 um minimum width, so the layout script widens the TopMetal1 of every MIM under
    2.58 um.
+
+Threshold moving with count rate
+   Under 40 hits of 1656 e- at 2 MHz, all of one sign, a 450 e- probe peaked 11 mV below a 450 e- reference
+   on the extracted core at tt, a threshold rise of 151 e-, and 141 and 177 e- at ss and ff (``rate_shift`` bench on
+   the core of commit 16897da). The slow mirror settles to
+   the sense device's mean current, and while a pulse is returned the sense current falls to nothing, so
+   the pair must sit unbalanced at rest to return the mean signal current. Four changes were tried, each
+   run by ``signoff sim ... rate_shift`` at tt, ss and ff on the extracted core.
+
+   1. A switch between the mirror diode and its hold capacitor, off while HIT is high and for a stretch
+      after it made in the core from HIT. HIT and the stretch node on tracks across the core put 0.1 fF
+      on IN and 1.4 fF on the hold node, and the shift read -735 to -821 e-.
+   2. The stretch moved into the discriminator, which sends one SAMPLE line to the core on the top
+      track: 12 to 22 e-, but only because SAMPLE's 0.046 fF onto IN kicked about 340 e- into IN at each
+      edge and happened to offset the rest.
+   3. SAMPLE on the lowest track under a vss shield (0.001 fF onto IN): 210, 192 and 260 e-, worse than
+      no switch. The diode kept drawing IKRUM/2 from its own node while cut off, and the hold capacitor
+      paid that charge back on reconnection.
+   4. No switch on the diode node. While SAMPLE is low the sense current is steered to a dummy diode and
+      a half-tail replica feeds the mirror diode. On the schematic the shift is -12, -11 and -17 e- at tt,
+      ss and ff. On the extracted core it is 66, 69 and 91 e-: the sense, replica and dummy nodes run on
+      long neighbouring tracks (1.9 fF from the sense node to the diode node, 4.8 fF between dummy and
+      replica, 0.5 fF from the sense node to IN), so the steering still moves charge. The row stays
+      pending with these figures. The next step is to draw the steering switches beside the pair's drains
+      so that these nodes stay short.
+
+   The fourth circuit is the one built. It raised the worst ENC from 69.7 to 72.7 e- (ss, 70 C, 1.08 V,
+   noise bench) and the worst charge gain stays at 62.7 uV/e-.
+
+Operating points with the sample pulse
+   With the steering switches the whole channel's operating point failed plain Newton steps at tt, and
+   the rate_shift deck's second operating point at ss fell back to a transient one that left OUT at the
+   supply with the mirror parked on its replica. Nodesets on the sample pulse (high, HIT low) and on the
+   new mirror nodes at the slow corner's rest level cure both, and the rate_shift deck now refuses a
+   baseline away from VBL before each measurement, as its first run does.
+
+Charge meter for the injection
+   The first injection bench held IN alone at its operating level. The amplifier then ran open loop, OUT
+   sat away from VBL, and the unbalanced reset pair put 1.9 nA of standing current into the meter, which
+   made the two VCAL edges read 1456 and 2579 e-. OUT is now held at VBL as well, and the standing current
+   is under 0.07 nA. The extracted core read 1835 e- at tt with the 2.2 um MIM of the pair, and the pair is
+   resized to 1.6 um: 1656 e- at tt. Below 1.9 um the bottom plate's via landed off the plate, so its
+   place now follows the MIM's width.
+
+Shorts that the layout script let through
+   With the steering switches added, LVS found IN joined to the sense and replica nets. Two vertical runs
+   of different nets on one x passed the script's check, which skipped runs at exactly the same place,
+   and two runs of one net 0.44 um apart left a Metal3 notch under 0.21 um. The check now compares nets
+   and keeps one net's runs on one line or clear of each other.

@@ -17,7 +17,12 @@ NMOS = [
     ("xmdiode", "sg13_hv_nmos", 2.0, 4.0, "vss", "slow", "slow"),
     ("xmout", "sg13_hv_nmos", 2.0, 4.0, "vss", "slow", "in"),
     ("xmirror_dummy_right", "sg13_hv_nmos", 2.0, 4.0, "vss", "vss", "vss"),
+    ("xdump", "sg13_hv_nmos", 2.0, 4.0, "vss", "dump", "dump"),
     ("xholdmos", "sg13_lv_nmos", 4.0, 4.0, "vss", "slow", "vss"),
+    ("xsense_on", "sg13_lv_nmos", 0.3, 0.13, "slow", "sample", "sense"),
+    ("xsense_off", "sg13_lv_nmos", 0.3, 0.13, "dump", "sample_n", "sense"),
+    ("xhalf_on", "sg13_lv_nmos", 0.3, 0.13, "slow", "sample_n", "half"),
+    ("xhalf_off", "sg13_lv_nmos", 0.3, 0.13, "dump", "sample", "half"),
 ]
 
 # PMOS by well, each well tied to its own net
@@ -34,16 +39,17 @@ PMOS = [
         ("xbsrc", "sg13_lv_pmos", 1.0, 4.6, "vdda", "pload", "boost"),
         ("xdiode", "sg13_lv_pmos", 2.0, 4.0, "vdda", "ikrum", "ikrum"),
         ("xtail", "sg13_lv_pmos", 2.0, 4.0, "vdda", "ikrum", "tail"),
+        ("xhalf", "sg13_lv_pmos", 1.0, 4.0, "vdda", "ikrum", "half"),
     ]),
     ("shift", [
         ("xshift", "sg13_lv_pmos", 2.0, 0.5, "shift!", "x", "vss"),
     ]),
     ("tail", [
         ("xpair_dummy_left", "sg13_lv_pmos", 0.25, 1.0, "tail", "tail", "tail"),
-        ("xsense_a", "sg13_lv_pmos", 0.25, 1.0, "tail!", "out", "slow"),
+        ("xsense_a", "sg13_lv_pmos", 0.25, 1.0, "tail!", "out", "sense"),
         ("xreset_a", "sg13_lv_pmos", 0.25, 1.0, "tail", "vbl", "in"),
         ("xreset_b", "sg13_lv_pmos", 0.25, 1.0, "tail", "vbl", "in"),
-        ("xsense_b", "sg13_lv_pmos", 0.25, 1.0, "tail", "out", "slow"),
+        ("xsense_b", "sg13_lv_pmos", 0.25, 1.0, "tail", "out", "sense"),
         ("xpair_dummy_right", "sg13_lv_pmos", 0.25, 1.0, "tail", "tail", "tail"),
     ]),
     ("out", [
@@ -57,18 +63,23 @@ MIM = {
     "xcfin": (1.14, 1.15, "cfmid", "in"),
     "xcfout": (1.43, 1.43, "cfmid", "out"),
     "xcsmall": (1.14, 1.145, "in", "injmid"),
-    "xcbig": (2.2, 2.2, "injmid", "plate"),
+    "xcbig": (1.6, 1.6, "injmid", "plate"),
     "xhold": (20.0, 20.0, "slow", "vss"),
 }
 
 # channel tracks between the rows, bottom up, nets that share a track lying apart along it
-# IN runs lowest under the vss track and OUT highest, and the capacitor midpoint stays off OUT, so that
-# little wiring capacitance lands across the 1.3 fF feedback capacitor.
-TRACKS = [["in"], ["vss"], ["slow"], ["injmid"], ["plate"], ["gate", "vcal"], ["cascode", "test"],
-          ["pcas", "test_n", "ikrum", "vbl"], ["x"], ["boost"], ["shift"], ["top", "tail"], ["cfmid"], ["pload"],
-          ["out"]]
-PINS = ["in", "gate", "out", "boost", "cascode", "vcal", "test", "test_n", "vbl", "ikrum", "pload", "pcas"]
+# IN runs low over the vss track and OUT highest, and the capacitor midpoint stays off OUT, so that
+# little wiring capacitance lands across the 1.3 fF feedback capacitor. SAMPLE and its complement swing the
+# full supply, so they take the lowest tracks, under the vss track, where they reach only the steering
+# switches' gates and cross no IN run. On a track beside IN, SAMPLE put 0.09 fF on IN, some 700 e- at
+# each edge.
+TRACKS = [["sample"], ["sample_n"], ["vss"], ["in"], ["slow"], ["cascode", "test"], ["sense"], ["half"], ["dump"],
+          ["pcas", "test_n", "ikrum", "vbl"], ["injmid"], ["plate"], ["gate", "vcal"], ["x"], ["boost"], ["shift"],
+          ["top", "tail"], ["cfmid"], ["pload"], ["out"]]
+PINS = ["in", "gate", "out", "boost", "cascode", "vcal", "test", "test_n", "vbl", "ikrum", "sample", "sample_n", "pload", "pcas"]
 
+# The steering switches stand off from the mirror, so that none of their runs meets one from the PMOS row.
+SPACE_BEFORE = {"xsense_on": 5.9}
 NMOS_TOP = 7.0
 CHANNEL = NMOS_TOP + 1.2
 PITCH = 0.6
@@ -144,7 +155,7 @@ def drop(net, x, y):
     ty = track_y(net)
     box("Metal3", x - 0.145, y, x + 0.145, ty)
     land(net, x, 3)
-    runs.append((x, "metal", min(y, ty), max(y, ty)))
+    runs.append((x, "metal", min(y, ty), max(y, ty), net))
 
 
 # Via2 (and Via3, Via4 above it) onto a track, which is the Metal2 pad
@@ -154,7 +165,7 @@ def land(net, x, level):
         square(cut, x, ty, 0.19)
         box(metal, x - 0.145, ty - 0.26, x + 0.145, ty + 0.26)
     reach[net].append(x)
-    runs.append((x, "metal", ty, ty))
+    runs.append((x, "metal", ty, ty, net))
 
 
 # gate poly run to its track, contact and Via1 onto the track
@@ -165,7 +176,7 @@ def gate_tap(net, x, edge):
     box("Metal1", x - 0.145, ty - 0.17, x + 0.145, ty + 0.17)
     square("Via1", x, ty, 0.19)
     reach[net].append(x)
-    runs.append((x, "poly", min(edge, ty), max(edge, ty)))
+    runs.append((x, "poly", min(edge, ty), max(edge, ty), net))
 
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -214,11 +225,15 @@ def well_tap(x, y):
 x = 0.0
 thick = []
 for device in NMOS:
+    x += SPACE_BEFORE.get(device[0], 0.0)
     start = x
     x = place_mos(device, x, NMOS_TOP - device[2], +1, "vss", -0.6)
     if device[1].startswith("sg13_hv"):
         thick += [start, x - GAP]
 nmos_end = x - GAP
+
+# The vss track runs on over the steering switches, between their gate lines and IN.
+reach["vss"].append(nmos_end + 0.5)
 
 # one thick-oxide region over the whole mirror
 if thick:
@@ -266,7 +281,7 @@ def plate_down(net, x, y):
     box("Metal4", x - 0.145, y - 0.26, x + 0.145, y + 0.26)
     box("Metal4", x - 0.145, y, x + 0.145, track_y(net))
     land(net, x, 4)
-    runs.append((x, "metal", min(y, track_y(net)), max(y, track_y(net))))
+    runs.append((x, "metal", min(y, track_y(net)), max(y, track_y(net)), net))
 
 
 # TopVia1 onto a Metal5 pad off the plate
@@ -281,13 +296,13 @@ hold_x, hold_y = 26.5, -1.0
 mim("xhold", hold_x, hold_y)
 land("vss", hold_x - 0.35, 5)
 box("TopMetal1", hold_x + 19.0, track_y("slow") - 0.82, hold_x + 23.0, track_y("slow") + 0.82)
-top_via(hold_x + 22.6, track_y("slow"))
-land("slow", hold_x + 22.6, 5)
+top_via(hold_x + 21.6, track_y("slow"))
+land("slow", hold_x + 21.6, 5)
 
 # injection and feedback capacitors under the channel, right of the NMOS row
 # The IN plates sit together between the switched plate on the left and OUT on the right, because an
 # OUT riser beside the IN pieces added wiring capacitance across the feedback capacitor.
-cap_x, cap_y = 53.5, -1.0
+cap_x, cap_y = nmos_end + 1.77, -1.0
 
 # injection pair, small bottom plate runs back to the big top
 inj_x = cap_x + 1.0
@@ -300,7 +315,7 @@ plate_down("injmid", inj_x + 7.0, small[1])
 box("TopMetal1", small[0] - 0.82, small[1], small[0] + 0.82, cap_y + 3.6)
 top_via(small[0], cap_y + 3.6)
 plate_down("in", small[0], cap_y + 3.6)
-plate_down("plate", inj_x + 2.5, cap_y + 0.6)
+plate_down("plate", inj_x + MIM["xcbig"][0] + 0.3, cap_y + 0.6)
 
 # feedback pair, the two tops joined between them
 feedback_x = cap_x + 12.0
@@ -319,11 +334,13 @@ for nets in TRACKS:
             raise RuntimeError(f"{net} and {following[2]} overlap on their shared track")
         box("Metal2", x1, track_y(net) - 0.145, x2, track_y(net) + 0.145)
 
-# Vertical runs on one layer must not meet. A change of size moves every run to its right, so stop
-# rather than write a GDS with a short in it.
+# Vertical runs on one layer must not meet, and two of one net must lie on one line or clear of each
+# other. A change of size moves every run to its right, so stop rather than write a GDS with a short in it.
 for i, a in enumerate(runs):
     for b in runs[i + 1:]:
-        if a[1] == b[1] and 0 < abs(a[0] - b[0]) < 0.5 and a[2] < b[3] + 0.4 and b[2] < a[3] + 0.4:
+        apart = abs(a[0] - b[0])
+        close = apart < 0.5 if a[4] != b[4] else 0.01 < apart < 0.5
+        if a[1] == b[1] and close and a[2] < b[3] + 0.8 and b[2] < a[3] + 0.8:
             raise RuntimeError(f"vertical {a[1]} runs too close at x = {a[0]:.2f} and {b[0]:.2f} um")
 
 

@@ -33,7 +33,7 @@ vtrimhigh trim_high_source 0 {vddd}
 rtrimhigh trim_high_source trim_high 100
 
 xbias ibias pload pcas vdda vss bias
-xdisc out vth trim trimref hit ibias vdda vss discriminator
+xdisc out vth trim trimref hit sample sample_n ibias vdda vss discriminator
 xdac trim_low trim_low trim_low trim_low trim_high trim trimref ibias vdda vss trim_dac
 chit hit vss 5f ; logic input and wiring, estimate
 
