@@ -54,11 +54,12 @@ rrst rst_src rst_n 100
 * edge and fell 26.9 to 40.1 ns after a rising one at ff (a 2.1 us cut with a 0.2 ns largest step). A time
 * step of a few ns that lands on a HIT edge never converges again: ngspice retries from the failed
 * iterate, and the kit's OSDI MOS models have no predictor (doc/failures.rst). The corners of this
-* source, written by the control section every 0.5 ns from 16 to 46 ns after each rising VCAL edge,
+* source, written by the control section every 0.5 ns from 16 to 56 ns after each rising VCAL edge,
 * every 0.25 ns from 14 to 36 ns after each falling one and every 1 ns over the VDDD ramp, are
 * breakpoints, where ngspice shortens the step and drops the order. It loads nothing but 1 GOhm and is
 * no part of the channel. With the trim register in the logic, 0.5 ns corners on HIT's rising edge let
-* the run stop there at ff (doc/failures.rst).
+* the run stop there at ff, and with the sampled reset balance the run stopped 47 ns after a rising edge at ss
+* (doc/failures.rst).
 vstep step 0 pwl(0 0 1 0)
 rstep step 0 1g
 
@@ -76,7 +77,7 @@ let comb_window = vector(130)
 let comb_pulse = floor((comb_window - 1)/2)
 let comb_falling = comb_window - 1 - 2*comb_pulse
 let comb_start = 1u + comb_pulse*500n + comb_falling*264n + (1 - comb_falling)*16n
-let comb_stop = comb_start + 30n - comb_falling*8n
+let comb_stop = comb_start + 40n - comb_falling*18n
 let comb_spacing = comb_start*0 + 0.5n - comb_falling*0.25n
 let comb_start[0] = 20n
 let comb_stop[0] = 120n

@@ -11,7 +11,7 @@ so that the production tester can measure each channel's threshold and noise wit
 
 .. image:: core_layout.png
 
-The drawn core (amplifier, reset and injection) measures 73.9 x 25.7 um. The bias, discriminator, trim
+The drawn core (amplifier, reset and injection) measures 91.2 x 28.7 um. The bias, discriminator, trim
 DAC and counter logic are simulated from their schematics and the synthesised netlist, and the on-chip
 decoupling (20 pF on VDDD, 10 pF on VDDA, 1 pF each on VTH and VBL) belongs to the channel.
 
@@ -88,7 +88,7 @@ of 5 bits a pixel. Code 16 is the untrimmed middle and a higher code lowers the 
 a step.
 
 With TEST high the injection capacitor's plate follows VCAL, and each falling VCAL edge of 132.5 mV
-injects 1656 e- at typical (2.02 fF). The rising edge injects the same charge of the other sign.
+injects 1656 e- at typical (2.00 fF). The rising edge injects about the same charge of the other sign.
 
 Electrical characteristics
 --------------------------
@@ -218,12 +218,18 @@ sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged s
      - 496
      - e-
      -
-   * - injection capacitance at 1 MHz, IN held
-     - 2.01
-     - 2.15
-     - 2.12
-     - fF
-     -
+   * - charge of a 132.5 mV VCAL step, IN held (1656 within 3% at tt)
+     - 1656
+     - 1763
+     - 1584
+     - e-
+     - met
+   * - threshold after 40 hits of 1656 e- at 2 MHz, less a lone 450 e- hit's (within 35)
+     - 66
+     - 69
+     - 91
+     - e-
+     - open
    * - model charge gain against the transistors (within 5)
      - 2.45
      - 3.56
@@ -268,8 +274,9 @@ Tester procedures
 
 S-curve. Set VTH at the wanted threshold, TEST high, and load the channel with no sensor charge. Step VCAL
 from 10 to 100 mV in 1 mV steps and send 100 pulses a step at 2 MHz, each 250 ns high with 1 ns edges,
-reading the count after each step. The injected charge is VCAL times Cinj, 12.5 e-/mV at tt with 2.01 fF,
-13.4 e-/mV at ss and 13.3 e-/mV at ff. An error function fitted to the hit fraction gives the threshold
+reading the count after each step. The injected charge is VCAL times Cinj, 12.50 e-/mV at tt (2.00 fF),
+13.31 e-/mV at ss and 11.96 e-/mV at ff (``injection`` bench, IN held at its operating level and OUT at
+VBL). An error function fitted to the hit fraction gives the threshold
 (its 50% point) and the noise (its sigma). On the model, ``python -m kaipixelcounter.scurve --vcal
 0.010:0.100:0.001 --pulses 100 --corner ss`` does the same. Note that the 50% point of a VCAL S-curve lies
 20 to 56 e- below the static threshold that a sensor charge sees, because each pulse's rising edge leaves
@@ -284,12 +291,15 @@ pass on SOUT at the same time. In the fixed-seed mismatch run the trimmed spread
 Limits of this release
 ----------------------
 
-- Threshold under count rate: the slow mirror of the reset settles to the mean signal current, so under a
-  steady train of 1656 e- hits at 2 MHz the baseline falls and the threshold rises. After 40 such hits the
-  baseline had fallen by 8.7 mV and a 450 e- probe needed 548 e- to reach VTH, about 100 e- more, on the
-  schematic core at tt (one run of a short deck outside the benches). No bench holds this figure yet.
+- Threshold under count rate: the reset's slow mirror would settle to the mean signal current, so its
+  balance is sampled only while SAMPLE is high, between hits. Under a steady train of 1656 e- hits at
+  2 MHz the threshold still reads 66, 69 and 91 e- high at tt, ss and ff after 40 hits (``rate_shift``
+  bench), against 151, 141 and 177 e- without the sampling and a budget of 35 e-, because the steering
+  nodes of the drawn core couple through long tracks. The schematic of the same circuit reads -12 to
+  -17 e-.
 - Output range at 1.08 V, as above.
-- The injection capacitance at ff and 70 C depends on the time scale of the VCAL step (3.09 fF at 100 kHz,
-  2.12 fF at 1 MHz, 1.83 fF at 10 MHz), so the S-curve's charge calibration at that corner holds for the
-  2 MHz pulse train only.
+- On the former core the injection capacitance at ff and 70 C depended on the time scale of the VCAL step
+  (3.09 fF at 100 kHz, 2.12 fF at 1 MHz, 1.83 fF at 10 MHz, the model's characterisation), so the S-curve's
+  charge calibration at that corner holds for the 2 MHz pulse train only. It was not measured again on
+  the present core.
 - The whole-channel decks take 26 to 28 min of CPU a corner against the plan's 20 min.

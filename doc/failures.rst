@@ -527,3 +527,9 @@ Shorts that the layout script let through
    of different nets on one x passed the script's check, which skipped runs at exactly the same place,
    and two runs of one net 0.44 um apart left a Metal3 notch under 0.21 um. The check now compares nets
    and keeps one net's runs on one line or clear of each other.
+
+Channel stop after a rising VCAL edge with the sampled balance
+   With the sampled reset balance the channel deck stopped with a time step too small at 1.547 us at ss,
+   47 ns after the second rising VCAL edge, just past the breakpoint window that ended 46 ns after it
+   (``signoff sim ... channel`` on commit 878deeb). The windows after rising edges now run to 56 ns, and a
+   5 us cut of the frame at ss ran through nine pulses with them (544 s, 14,159 points).
