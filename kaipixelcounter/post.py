@@ -134,7 +134,7 @@ def main(argv=None):
     parser.add_argument("--preload", type=span, help="window of the preload clocks, s:s")
     parser.add_argument("--pattern", type=span, help="window of the shifted pattern, s:s")
     parser.add_argument("--pattern-clocks", type=int, default=250)
-    parser.add_argument("--hits", type=int, default=0, help="real hits sent between the preload and the pattern")
+    parser.add_argument("--hits", type=int, default=0, help="real hits sent while the counting counter counts")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 

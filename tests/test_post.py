@@ -152,6 +152,23 @@ def test_quiet_main_fails_when_the_real_hit_is_lost(tmp_path):
     assert quiet_main(tmp_path, 1) == 1
 
 
+def test_quiet_main_takes_off_both_real_hits(tmp_path, capsys):
+    write_quiet(tmp_path, 1002)
+    assert quiet_main(tmp_path, 2) == 0
+    assert "count = 0" in capsys.readouterr().out
+
+
+def test_quiet_main_shows_a_double_count(tmp_path, capsys):
+    write_quiet(tmp_path, 1003)
+    assert quiet_main(tmp_path, 2) == 0
+    assert "count = 1" in capsys.readouterr().out
+
+
+def test_quiet_main_fails_when_one_of_two_hits_is_lost(tmp_path):
+    write_quiet(tmp_path, 1001)
+    assert quiet_main(tmp_path, 2) == 1
+
+
 def test_quiet_main_fails_on_a_moved_threshold(tmp_path):
     write_quiet(tmp_path, 1001, vth_error="-4.2")
     assert quiet_main(tmp_path, 1) == 1
