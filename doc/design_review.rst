@@ -279,9 +279,16 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - No transistor run lets HIT fall by the reset's own decay with the logic running, nor counts a
        near-threshold hit, and the quiet margin compared VTH's average with OUT's maximum.
      - Moderate to serious
-     - QUIET_FIX
+     - A quiet deck was built that sends a 1656 e- hit at 2.61 us and a near-threshold hit at 3.55 us while the other
+       counter shifts, both left to the reset's decay, and expects two counts. The near-threshold charge is
+       the firing bench's smallest firing charge plus 20 e- at each corner (512, 499 and 516 e-), the
+       window over the real hit's falling HIT was placed from its own VTH crossing at a second stop, and
+       the margin was the least of VTH minus OUT point by point outside each hit.
      - ``quiet`` at tt, ss and ff, row ``no_false_hits``
-     - QUIET_STATE
+     - Open: that deck (commit 9e1926f) met on the core of commit 16897da, 0 false hits with both hits
+       counted once at tt, ss and ff, margin 390, 415 and 351 e-, also tightened at tt (``signoff sim ...
+       quiet``). On the sampled balance it stopped at 2.83 us at every corner in ``.ci/run`` on commit
+       50d16bc, and the quiet deck is back to its former form (doc/failures.rst).
    * - R4-3
      - The drawn core's injection had no bench: the pulse deck metered a schematic injection cell 18% low,
        and the drawn capacitance came from one .ac run.

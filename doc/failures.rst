@@ -533,3 +533,33 @@ Channel stop after a rising VCAL edge with the sampled balance
    47 ns after the second rising VCAL edge, just past the breakpoint window that ended 46 ns after it
    (``signoff sim ... channel`` on commit 878deeb). The windows after rising edges now run to 56 ns, and a
    5 us cut of the frame at ss ran through nine pulses with them (544 s, 14,159 points).
+
+Decay timing measured in the calibration segment
+   To place the quiet deck's window over the real hit's falling HIT, a 1656 e- charge was tried at 200 ns
+   in the calibration segment, with VTH parked at 0.85 V so that HIT stayed low. It left OUT 3.1, 2.5 and
+   4.2 mV low at 590 ns, and the calibrated VTH came out 3.9, 3.2 and 5.3 mV low at tt, ss and ff, some 50
+   to 70 e-. The fixture's charge at 600 ns and its take-back at 700 ns leave no room for a 200 ns decay
+   before the stop at 0.95 us. The deck of commit 9e1926f stopped a second time when the real hit's OUT
+   fell back through VTH and placed the window 60 to 92 ns after that crossing.
+
+PWL corners written at a stop
+   On a small RC deck, a corner at 300 ns written into a PWL source at a stop at 172 ns got no time point:
+   ngspice 45 keeps each PWL source's next breakpoint from its former corners and reads the new ones only
+   once the run has passed that time. The deck of commit 9e1926f therefore wrote coarse 10 ns corners over
+   the real hit's decay before the run started, so that the fine window written at the second stop was
+   taken up.
+
+HIT rising during the shifting
+   With 0.5 ns corners the quiet deck stopped with a time step too small at tt 0.2 ns after the real
+   hit's HIT rose (2.63672 us) and, on a later try, 0.7 ns after the near-threshold hit's HIT rose
+   (3.62825 us), both inside their windows, while ss and ff ran through. With 0.25 ns corners on both
+   rising edges, as in the channel deck, that deck counted both hits once and no false hit at tt, ss and
+   ff on the core of commit 16897da (margin 390, 415 and 351 e-, 9.3 to 10.1 min of CPU), and also with
+   its step control tightened at tt (margin 389 e-, 17,657 points).
+
+Quiet deck with self-decaying hits on the sampled balance
+   In ``.ci/run`` on commit 50d16bc, with the sampled reset balance, that deck stopped with a time step
+   too small at 2.828, 2.826 and 2.835 us at tt, ss and ff, about 220 ns after the real hit's charge and
+   some 20 ns after its OUT fell back through VTH, before the window over its falling HIT. The cause was
+   not found in this release, and the quiet deck is back to its former form (one hit before the shifting,
+   taken back after 150 ns), so the self-decaying and near-threshold cases stand open.

@@ -29,9 +29,13 @@ estimated wire loads.
 
 ![core layout](doc/core_layout.png)
 
-The core measures 73.9 x 25.7 um. The 0.6 pF hold capacitor of the slow mirror covers the mirror and the
-routing channel, the Krummenacher pair sits ABBA between dummies, and the slow mirror lies under one
-thick-oxide region between dummies.
+The core measures 91.2 x 28.7 um. The 0.6 pF hold capacitor of the slow mirror covers the mirror and the
+routing channel, the Krummenacher pair sits ABBA between dummies, and the slow mirror and its dummy diode
+lie under one thick-oxide region between dummies. The reset's balance is sampled: from HIT's rising edge
+until about 90 ns after its falling edge the discriminator holds SAMPLE low, the sense current is parked
+on the dummy diode and a half-tail replica feeds the mirror, so that the mirror does not settle to the
+mean signal current. SAMPLE and its complement take the lowest tracks, under the vss track and away from
+IN.
 
 ## Results
 
@@ -61,6 +65,8 @@ sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on 
 | SEL swap: words corrupted, hit swept over both edges (project row) | 0 | 0 at tt, ss and ff and at the four crossings, 62 steps each | met |
 | shifts when readout starts during a hit (project row) | exactly 15 | 15 | met |
 | charge gain of the core alone, `signoff/core.toml` | at least 60 uV/e- | 70.9, 65.8 and 75.6 uV/e- at tt, ss and ff | met |
+| charge of a 132.5 mV VCAL step into IN, at tt (project row) | 1656 e- within 3% | 1656 e- at tt; 1763 e- at ss and 1584 e- at ff, so 12.50, 13.31 and 11.96 e-/mV | met in `signoff sim` |
+| threshold after 40 hits of 1656 e- at 2 MHz, against a lone 450 e- hit (project row) | within 35 e- | 66, 69 and 91 e- at tt, ss and ff; 151, 141 and 177 e- before the sampled balance | open |
 | 1656 e- gain over 450 e- gain (reported) | | 0.941 to 0.972 at 1.08 V, 0.977 to 0.996 at 1.32 V | open |
 | model charge gain against the extracted core, at 1656 e- | within 5% | 2.45, 3.56 and 1.87% at tt, ss and ff | met in `signoff sim` |
 | discriminator hysteresis (project row) | at least 10 mV | 12.7, 11.0 and 14.8 mV at tt, ss and ff | met in `signoff sim` |
@@ -99,6 +105,7 @@ ngspice's `rusage`, in the same `.ci/run`:
 |---|---|---|---|---|
 | channel (34 us frame, 64 pulses, one shifted word) | 27.2 min, 59,643 points | 26.3 min, 59,041 points | 27.0 min, 61,688 points | 20 min |
 | quiet (4.35 us frame, 90 clocks) | 7.0 min, 11,348 points | 6.9 min, 10,816 points | 7.6 min, 12,339 points | 10 min |
+| quiet on the sampled balance, `signoff sim` after the `.ci/run` above | 7.3 min, 11,427 points | 7.2 min, 10,388 points | 7.5 min, 12,312 points | 10 min |
 
 The channel deck misses the plan's 20 min at every corner, and `.ci/run` took 28.8 min on 8 cores (with
 other work on the machine) against about 30. `signoff/pending` lists every open row with its reason.
