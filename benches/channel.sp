@@ -35,8 +35,8 @@ rtest test_src test 100
 
 * CLK and SIN: the other counter shifts one word while this one counts, then 15 clocks read the
 * counting counter. The word spans pulse 1's HIT rising edge and its falling edge at the next VCAL rise.
-* A 50 MHz clock cycle costs about 240 time points here (8 to 13 s of CPU), mostly the ring of the 1 nH
-* bonds against the on-chip decoupling, so the frame holds one word and not one on every pulse.
+* A 50 MHz clock cycle costs about 90 time points at these tolerances (quiet deck), so the frame holds
+* one word and not one on every pulse.
 xword1 clk_a 0 sin_a 0 wordburst td=1.23u v={vddd}
 vread clk_src clk_a pulse(0 {vddd} 33.7u 0.2n 0.2n 9.8n 20n 15)
 rclk clk_src clk 100
@@ -62,10 +62,15 @@ rrst rst_src rst_n 100
 * (doc/failures.rst).
 vstep step 0 pwl(0 0 1 0)
 rstep step 0 1g
+vclockcomb clock_comb 0 pwl(0 0 1 0)
+rclockcomb clock_comb 0 1g
 
 * The operating point comes from plain Newton steps from the fixture's starting guesses, so gmin and
 * source stepping are off, and the post-processing refuses a log that shows any.
-.options method=gear reltol=1e-3 itl1=500 gminsteps=0 srcsteps=0
+* chgtol=1e-12 lets the step grow once the bonds' ring after an edge has died down, as in the quiet
+* deck. A long step can then land on a flop's switching just after a CLK, SEL, TEST or RST_N edge, so
+* each of those has a short window of its own.
+.options method=gear reltol=1e-3 chgtol=1e-12 itl1=500 gminsteps=0 srcsteps=0
 .control
 set num_threads=1
 set wr_vecnames
@@ -84,6 +89,22 @@ let comb_stop[0] = 120n
 let comb_spacing[0] = 1n
 source benches/breakpoint_comb.ctl
 alter @vstep[pwl] = comb
+
+* breakpoint windows after the logic's own edges: RST_N, each CLK edge of the word and the read-back,
+* the two TEST edges and SEL
+let clock_window = vector(64)
+let in_word = (clock_window ge 1)*(clock_window le 30)
+let in_read = clock_window ge 34
+let in_clock = in_word + in_read
+let comb_start = in_word*(1.23u + clock_window*10n + 0.2n) + in_read*(33.7u + (clock_window - 34)*10n + 0.2n)
+let comb_start[0] = 200n
+let comb_start[31] = 17.33u
+let comb_start[32] = 17.41u
+let comb_start[33] = 33.6u
+let comb_spacing = 0.2n + (1 - in_clock)*0.3n
+let comb_stop = comb_start + 0.8n + (1 - in_clock)*7.2n
+source benches/breakpoint_comb.ctl
+alter @vclockcomb[pwl] = comb
 
 * one run, 10 ns largest step outside the windows of vstep, stopped while the threshold is set
 stop when time > 0.95u

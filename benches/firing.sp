@@ -51,6 +51,13 @@ rtrim0 trim0 0 100
 xfront in vcal vth vbl ibias ikrum test test_n trim0 trim1 trim2 trim3 trim4 hit vdda vss front_end
 chit hit vss 5f
 
+* rest state of the amplifier and the sampled reset balance, HIT low
+* Without these the search's 400 e- end fired at ss on the sampled balance, so the bench failed there.
+.nodeset v(in)=0.37 v(xfront.out)=0.6 v(xfront.boost)=0.59
+.nodeset v(xfront.sample)={vdd} v(xfront.sample_n)=0 v(xfront.xdisc.stretch)=0
+.nodeset v(xfront.xcore.xreset_slow)=0.51 v(xfront.xcore.xreset_dump)=0.51
+.nodeset v(xfront.xcore.xreset_sense)=0.51 v(xfront.xcore.xreset_half)=0.51
+
 * The 1 TOhm shunt on every node (under 1 pA anywhere) and the raised Newton limit let the operating point
 * at ss converge. A fallback to a transient operating point leaves OUT far from VBL, so the calibration
 * checks the baseline. Raising itl2 as well doubled the CPU time, to 66 s at ff, with the same results.

@@ -111,57 +111,57 @@ sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged s
      - unit
      - state
    * - charge gain at 1656 e- (at least 60)
-     - 66.3 to 71.6
-     - 63.4 to 67.5
-     - 69.8 to 75.7
+     - 65.4 to 70.8
+     - 62.6 to 66.7
+     - 68.7 to 74.6
      - uV/e-
      - met
    * - output above 10% of its peak at 1656 e- (at most 400)
-     - 254 to 299
-     - 263 to 309
-     - 243 to 286
+     - 258 to 305
+     - 270 to 315
+     - 246 to 293
      - ns
      - met
    * - ENC, estimated from .noise (at most 80)
-     - 59.7 to 69.1
-     - 60.3 to 69.7
-     - 58.9 to 68.4
+     - 62.3 to 72.1
+     - 62.8 to 72.7
+     - 61.6 to 71.5
      - e- rms
      - met
    * - ENC, stretch (at most 45)
-     - 59.7 to 69.1
-     - 60.3 to 69.7
-     - 58.9 to 68.4
+     - 62.3 to 72.1
+     - 62.8 to 72.7
+     - 61.6 to 71.5
      - e- rms
      - missed
    * - amplifier phase margin (at least 60)
-     - 87.6 to 91.4
-     - 88.9 to 92.5
-     - 86.0 to 89.9
+     - 86.2 to 89.8
+     - 87.7 to 91.1
+     - 84.5 to 88.3
      - deg
      - met
    * - booster phase margin (at least 60)
-     - 73.6 to 74.7
-     - 73.2 to 74.4
-     - 74.0 to 75.0
+     - 74.3 to 75.4
+     - 73.9 to 75.1
+     - 74.9 to 75.8
      - deg
      - met
    * - start-up to 2 mV (at most 1000)
-     - 53 to 71
-     - 50 to 117
-     - 49 to 66
+     - 43 to 70
+     - 29 to 73
+     - 51 to 66
      - us
      - met
    * - baseline less VBL (within 5)
-     - -1.03 to -0.73
-     - -0.49 to -0.33
-     - -2.40 to -1.78
+     - -1.04 to -0.71
+     - -0.50 to -0.33
+     - -2.40 to -1.62
      - mV
      - met
    * - 1656 e- gain over 450 e- gain
-     - 0.945 to 0.995
-     - 0.952 to 0.988
-     - 0.941 to 0.996
+     - 0.963 to 1.015
+     - 0.963 to 1.001
+     - 0.984 to 1.038
      -
      - open
    * - counts after 64 pulses of 1656 e- (exactly 64)
@@ -189,33 +189,33 @@ sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged s
      - uW
      - met
    * - threshold dispersion before trim
-     - 83.5
-     - 89.0
-     - 78.6
+     - 61.5
+     - 65.1
+     - 58.2
      - e- rms
      -
    * - threshold dispersion after trim (at most 35)
-     - 7.0
-     - 7.7
-     - 7.5
+     - 6.9
+     - 7.3
+     - 7.2
      - e- rms
      - met
    * - discriminator hysteresis (at least 10)
      - 12.7
-     - 11.0
+     - 11.1
      - 14.8
      - mV
      - met
    * - HIT delay after OUT crosses VTH, 1656 e-
-     - 19.8
-     - 17.1
-     - 22.9
+     - 20.3
+     - 17.5
+     - 23.5
      - ns
      -
    * - smallest charge that fires at the calibrated VTH
+     - 488
+     - 477
      - 492
-     - 479
-     - 496
      - e-
      -
    * - charge of a 132.5 mV VCAL step, IN held (1656 within 3% at tt)
@@ -231,9 +231,9 @@ sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged s
      - e-
      - open
    * - model charge gain against the transistors (within 5)
-     - 2.45
-     - 3.56
-     - 1.87
+     - 2.53
+     - 3.92
+     - 1.96
      - %
      - met
    * - S-curve on the model, 50% point and noise
@@ -245,8 +245,9 @@ sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged s
 
 The ENC is referred to the charge gain at 450 e-, the threshold. The stretch ENC of 45 e- is missed at
 every corner, mainly through the reset's own shot noise and the slow mirror. The gain at 1656 e- is up to
-5.9% below the gain at 450 e- at 1.08 V, because OUT's headroom towards VDDA is short for a 120 mV pulse;
-three changes of the load and cascode bought no range, so the row stays open (doc/failures.rst). The
+3.7% below the gain at 450 e- at 1.08 V, because OUT's headroom towards VDDA is short for a 120 mV pulse,
+and up to 3.8% above it at 1.32 V; three changes of the load and cascode bought no range, so the row
+stays open (doc/failures.rst). The
 model's count rate follows Nin exp(-Nin tau) within 6.5% up to Nin = 1/tau at tt (stretch limit 10%).
 
 The counter logic passes its self-checking Icarus bench with no failure and no unknown output after reset,
@@ -286,7 +287,7 @@ Trim. Measure each pixel's threshold at code 16 (after reset), then turn the thr
 ``python -m kaipixelcounter.trim FILE --step STEP``, where STEP is the measured trim step in e- (about 25
 e-) and FILE holds one threshold a line. Codes beyond 0 to 31 are clamped and flagged. Write the codes with
 CFG high, 5 bits a pixel, the code of the pixel nearest SOUT first, and read back the codes of the former
-pass on SOUT at the same time. In the fixed-seed mismatch run the trimmed spread is 7.0 to 7.7 e- rms.
+pass on SOUT at the same time. In the fixed-seed mismatch run the trimmed spread is 6.9 to 7.3 e- rms.
 
 Limits of this release
 ----------------------

@@ -214,8 +214,8 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - The pulse deck prints the ratio of the two gains. With the baseline repaired the compression is 7.5%
        at worst; three changes of the load and cascode bought no range (doc/failures.rst).
      - ``pulse`` prints gain_ratio at every crossing
-     - Open: gain ratio 0.941 to 0.972 at 1.08 V and 0.977 to 0.996 at 1.32 V on the extracted core (pulse
-       bench, tt, ss and ff).
+     - Open: gain ratio 0.963 to 0.994 at 1.08 V and 0.996 to 1.038 at 1.32 V on the extracted core with
+       the sampled balance (``signoff sim ... pulse`` at tt, ss and ff on commit c28b2b8).
    * - R3-6
      - A hit pulse within about 0.1 ns of a SEL edge clocks a counter whose mode mux has already switched,
        so it loads SIN and the word read back is corrupted (about one swap in 5000 at 2 MHz).

@@ -563,3 +563,25 @@ Quiet deck with self-decaying hits on the sampled balance
    some 20 ns after its OUT fell back through VTH, before the window over its falling HIT. The cause was
    not found in this release, and the quiet deck is back to its former form (one hit before the shifting,
    taken back after 150 ns), so the self-decaying and near-threshold cases stand open.
+
+Whole-channel CPU on the sampled balance
+   With the trim register and the sampled reset balance the channel deck took 42.3, 41.3 and 41.5 min
+   of CPU at tt, ss and ff in 76,258, 75,141 and 78,494 time points (``.ci/run`` on commit 50d16bc),
+   against the plan's 20 min. The deck now takes ``chgtol=1e-12``, as the quiet deck does, so that the
+   step grows again once the bonds' ring after an edge has died down. The longer steps then landed on
+   the flops' switching just after the logic's own edges, so each CLK edge of the word and the read-back
+   has corners every 0.2 ns from 0.2 to 1 ns after it, and RST_N, the two TEST edges and SEL have corners
+   every 0.5 ns for 8 ns after them. Run by ``signoff sim signoff/kaipixelcounter.toml channel --corner
+   tt,ss,ff -j 3`` (seven ngspice runs on the machine at once), the channel counted 64 of 64 at tt, ss
+   and ff in 57,116, 56,744 and 57,877 points and 38.0, 37.5 and 36.8 min of CPU. A quarter of the
+   points went, but each now costs 39 to 40 ms against 33 ms, so the CPU fell by a tenth only. Most of
+   the points left are in the 0.5 ns combs where HIT can switch (168 corners a pulse at about 4.5 points
+   each). The channel deck's CPU stays missed against 20 min, with this figure.
+
+Firing bench at ss on the sampled balance
+   ``signoff sim ... firing`` at ss on commit c28b2b8 failed with its search's 400 e- end firing, while
+   tt and ff found 488 and 492 e-. The bench had none of the rest-state nodesets that the rate_shift deck
+   got with the sampled balance. With them (HIT low, SAMPLE high, the amplifier and the mirror nodes at
+   their rest levels) the smallest firing charge is 488, 477 and 492 e- at tt, ss and ff, and 1656 e-
+   fires 20.3, 17.5 and 23.5 ns after OUT crosses VTH. Run again with every largest step halved, tt and ss
+   read the same charges and delays to 0.01 ns.

@@ -48,28 +48,28 @@ sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on 
 
 | row | limit | result | state |
 |---|---|---|---|
-| charge gain at 1656 e- | at least 60 uV/e- | 63.4 to 75.7 uV/e- (worst ss, 70 C, 1.08 V) | met |
-| output above 10% of peak | at most 400 ns | 243 to 309 ns (worst ss, 70 C, 1.08 V) | met |
-| ENC, estimated from .noise | at most 80 e- rms | 58.9 to 69.7 e- (worst ss, 70 C, 1.08 V) | met |
-| ENC, stretch | at most 45 e- rms | 58.9 to 69.7 e- | missed |
-| amplifier phase margin | at least 60 deg | 86.0 to 92.5 deg | met |
-| booster phase margin | at least 60 deg | 73.2 to 75.0 deg | met |
-| start-up to 2 mV | at most 1000 us | 49 to 118 us | met |
+| charge gain at 1656 e- | at least 60 uV/e- | 62.6 to 74.6 uV/e- (worst ss, 70 C, 1.08 V) | met |
+| output above 10% of peak | at most 400 ns | 246 to 315 ns (worst ss, 70 C, 1.08 V) | met |
+| ENC, estimated from .noise | at most 80 e- rms | 61.6 to 72.7 e- (worst ss, 70 C, 1.08 V) | met |
+| ENC, stretch | at most 45 e- rms | 61.6 to 72.7 e- | missed |
+| amplifier phase margin | at least 60 deg | 84.5 to 91.1 deg | met |
+| booster phase margin | at least 60 deg | 73.9 to 75.8 deg | met |
+| start-up to 2 mV | at most 1000 us | 29 to 73 us | met |
 | 64 counts after 64 pulses, tt and every corner | exactly 64 | 64 at tt, ss and ff | met |
 | no false hits while the other counter shifts | 0 counts | 0 at tt, ss and ff, with the one real hit counted at each | met |
 | analog power at tt | at most 20 uW | 15.9 uW | met |
-| threshold dispersion after trim, 30 samples | at most 35 e- rms | 7.0 to 7.7 e- at tt, ss and ff (30 of 30 samples each) | met |
-| threshold dispersion before trim (reported) | | 78.6 to 89.0 e- at tt, ss and ff | |
+| threshold dispersion after trim, 30 samples | at most 35 e- rms | 6.9 to 7.3 e- at tt, ss and ff (30 of 30 samples each) | met |
+| threshold dispersion before trim (reported) | | 58.2 to 65.1 e- at tt, ss and ff | |
 | baseline less VBL (project row) | within 5 mV | 0.33 to 2.4 mV below VBL | met |
-| Krummenacher tail and reset headroom (project row) | at least 100 mV | 141 mV and 420 mV at worst | met |
+| Krummenacher tail and reset headroom (project row) | at least 100 mV | 141.8 mV and 422.5 mV at worst | met |
 | SEL swap: words corrupted, hit swept over both edges (project row) | 0 | 0 at tt, ss and ff and at the four crossings, 62 steps each | met |
 | shifts when readout starts during a hit (project row) | exactly 15 | 15 | met |
 | charge gain of the core alone, `signoff/core.toml` | at least 60 uV/e- | 70.9, 65.8 and 75.6 uV/e- at tt, ss and ff | met |
 | charge of a 132.5 mV VCAL step into IN, at tt (project row) | 1656 e- within 3% | 1656 e- at tt; 1763 e- at ss and 1584 e- at ff, so 12.50, 13.31 and 11.96 e-/mV | met in `signoff sim` |
 | threshold after 40 hits of 1656 e- at 2 MHz, against a lone 450 e- hit (project row) | within 35 e- | 66, 69 and 91 e- at tt, ss and ff; 151, 141 and 177 e- before the sampled balance | open |
-| 1656 e- gain over 450 e- gain (reported) | | 0.941 to 0.972 at 1.08 V, 0.977 to 0.996 at 1.32 V | open |
-| model charge gain against the extracted core, at 1656 e- | within 5% | 2.45, 3.56 and 1.87% at tt, ss and ff | met in `signoff sim` |
-| discriminator hysteresis (project row) | at least 10 mV | 12.7, 11.0 and 14.8 mV at tt, ss and ff | met in `signoff sim` |
+| 1656 e- gain over 450 e- gain (reported) | | 0.963 to 0.994 at 1.08 V, 0.996 to 1.038 at 1.32 V | open |
+| model charge gain against the extracted core, at 1656 e- | within 5% | 2.53, 3.92 and 1.96% at tt, ss and ff | met in `signoff sim` |
+| discriminator hysteresis (project row) | at least 10 mV | 12.7, 11.1 and 14.8 mV at tt, ss and ff | met in `signoff sim` |
 | model count rate against Nin*exp(-Nin*tau), stretch | within 10% | 6.5% at tt | met in `signoff sim` |
 | S-curve on the model, threshold and noise (reported) | | 408 and 59 e- at tt, 394 and 54 e- at ss, 431 and 65 e- at ff | |
 | stock OpenROAD flow, route violations | exactly 0 | 0 | met in `signoff sim` |
@@ -79,8 +79,8 @@ sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on 
 | unknown outputs after reset, Icarus | 0 | 0 on the RTL and the netlist, zero and timed cell delays | met in `signoff sim` |
 
 The ENC is referred to the charge gain at 450 e-, the threshold, which is what an S-curve there measures.
-The discriminator fires 17.1 to 22.9 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
-at the calibrated VTH is 479 to 496 e- (`firing` bench), so an S-curve finds its 50% point above the static
+The discriminator fires 17.5 to 23.5 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
+at the calibrated VTH is 477 to 492 e- (`firing` bench), so an S-curve finds its 50% point above the static
 threshold that the trim search trims. The quiet deck sends one real hit before the shifting, which must
 count, and reads chip ground within 2.9 to 8.0 mV of bench ground and OUT within 1.5 to 4.2 mV of its
 baseline while the other counter shifts, which leaves 394 to 428 e- of the 450 e- threshold. Run with its
