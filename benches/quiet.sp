@@ -12,24 +12,33 @@ kaipixelcounter quiet: no charge, threshold at 450 e-, the other counter shiftin
 rvcal vcal 0 50
 rtest test 0 100
 
-* one real hit of 1656 e- at 1.5 us, while the counting counter is enabled and before any shifting
-* The same charge of the other sign follows 150 ns later, as a VCAL return edge would, so that HIT falls
-* at a placed time at every corner and not on the reset's slow decay, which at ss ends it 237 ns after.
-isensorhit in 0 pulse(0 53.06n 1.5u 0.1n 0.1n 4.9n 1)
-isensorhitback 0 in pulse(0 53.06n 1.65u 0.1n 0.1n 4.9n 1)
+* two real hits while the other counter shifts, each left to the reset's own decay
+* The near-threshold charge is the smallest that fires at the calibrated VTH plus 20 e-: 488 and 492 e-
+* fire in the firing bench at tt (1.20 V) and ff (1.32 V). That bench fails its operating point at ss
+* (1.08 V) on this core, so ss keeps 479 e- from the core before the sampled balance.
+* The near-threshold hit comes 940 ns after the real one. The real hit leaves OUT 7 to 10 mV below its
+* baseline 450 to 500 ns after its charge at tt and ff, and over the 50 ns before the near-threshold hit
+* OUT averages 0.5 to 1 mV above the baseline. That adds 7 to 13 e- to the near-threshold charge.
+.param hit_at=2.61u near_at=3.55u
+.param near_e={vdd < 1.14 ? 499 : (vdd > 1.26 ? 512 : 508)}
+isensorhit in 0 pulse(0 {1656*1.602177e-19/5n} {hit_at} 0.1n 0.1n 4.9n 1)
+isensornear in 0 pulse(0 {near_e*1.602177e-19/5n} {near_at} 0.1n 0.1n 4.9n 1)
 
 * Breakpoints where the logic switches, written by the control section: corners every 2 ns over the
-* VDDD ramp, every 0.5 ns for 8 ns after each SEL edge and from 14 to 46 ns after each charge of the
-* real hit, and every 0.2 ns from 0.2 to 1 ns after each CLK edge. Without short steps there the whole
-* channel stops with a time step too small (doc/failures.rst). Each source drives 1 GOhm only.
+* VDDD ramp, every 0.5 ns for 8 ns after each SEL edge and over each HIT edge of the two hits (0.25 ns
+* where HIT rises), and every 0.2 ns from 0.2 to 1 ns after each CLK edge. Without short steps there the
+* whole channel stops with a time step too small (doc/failures.rst). Each source drives 1 GOhm only.
 vcomb comb 0 pwl(0 0 1 0)
 rcomb comb 0 1g
 vclockcomb clock_comb 0 pwl(0 0 1 0)
 rclockcomb clock_comb 0 1g
+.csparam hit_at={hit_at}
+.csparam near_at={near_at}
+.csparam near_e={near_e}
+.csparam hit_level={vddd/2}
 
 * CLK: after the calibration window, 15 clocks preload the counting counter, 60 clocks (4 words) shift
-* the other one once OUT has settled from the hit, 15 clocks read back. Each 50 MHz clock costs about 90
-* time points.
+* the other one while both hits come, 15 clocks read back. Each 50 MHz clock costs about 90 time points.
 * The bursts are sources in series, each adding to the one below.
 vclk1 clk_a 0 pulse(0 {vddd} 1.1u 0.2n 0.2n 9.8n 20n 15)
 vclk2 clk_b clk_a pulse(0 {vddd} 2.6u 0.2n 0.2n 9.8n 20n 60)
@@ -65,21 +74,35 @@ rrst rst_src rst_n 100
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xch.xfront.out) v(ibias) v(ikrum) v(supa) i(vsupa) v(clk) v(sout) v(sin) v(vth) v(vss)
+save v(xch.xfront.out) v(ibias) v(ikrum) v(supa) i(vsupa) v(clk) v(sout) v(sin) v(vth) v(vss) v(xch.hit)
 
-* breakpoint windows: the VDDD ramp, the SEL edges and each charge of the real hit
-let comb_start = vector(5)
-let comb_start[0] = 20n
-let comb_start[1] = 1450n
-let comb_start[2] = 1514n
-let comb_start[3] = 1664n
-let comb_start[4] = 3900n
-let comb_stop = comb_start + 32n
-let comb_stop[0] = 120n
-let comb_stop[1] = 1458n
-let comb_stop[4] = 3908n
-let comb_spacing = comb_start*0 + 0.5n
-let comb_spacing[0] = 2n
+* breakpoint windows: the VDDD ramp, the SEL edges and the HIT edges of both hits
+* Windows 3 and 5 hold coarse corners until each hit's OUT has fallen back through VTH, and are then
+* replaced by the window over its HIT falling edge. A PWL source takes a new corner as a breakpoint only
+* once the run has passed its former next corner, so those coarse corners must come first.
+let window_start = vector(7)
+let window_start[0] = 20n
+let window_start[1] = 1450n
+let window_start[2] = hit_at + 16n
+let window_start[3] = hit_at + 150n
+let window_start[4] = near_at + 58n
+let window_start[5] = near_at + 120n
+let window_start[6] = 3900n
+let window_stop = window_start + 8n
+let window_stop[0] = 120n
+let window_stop[2] = hit_at + 40n
+let window_stop[3] = hit_at + 350n
+let window_stop[4] = near_at + 110n
+let window_stop[5] = near_at + 320n
+let window_spacing = window_start*0 + 0.5n
+let window_spacing[0] = 2n
+let window_spacing[2] = 0.25n
+let window_spacing[3] = 10n
+let window_spacing[4] = 0.25n
+let window_spacing[5] = 10n
+let comb_start = window_start
+let comb_stop = window_stop
+let comb_spacing = window_spacing
 source benches/breakpoint_comb.ctl
 alter @vcomb[pwl] = comb
 
@@ -98,6 +121,40 @@ stop when time > 0.95u
 tran 5n 4.35u
 source benches/threshold_calibration.ctl
 delete all
+
+* stopped again once each hit's OUT is back below VTH, to place the window over its HIT falling edge
+* HIT fell 73 to 89 ns after that crossing at tt, ss and ff, and each window runs from 56 to 100 ns after
+* it. The delay is taken on the hits themselves, not on a 1656 e- charge in the calibration segment: such
+* a charge at 200 ns left OUT 2.5 to 4.2 mV low at 590 ns, and VTH came out 3.2 to 5.3 mV low. SAMPLE
+* returned 97 ns after HIT fell at tt and ff, outside the windows, and the runs went through it.
+let decay_from = hit_at + 150n
+source benches/decay_stop.ctl
+let decay_ns = 1e9*(decay_cross - hit_at)
+echo "decay_ns = $&decay_ns"
+let window_start[3] = decay_cross + 56n
+let window_stop[3] = decay_cross + 100n
+let window_spacing[3] = 0.5n
+let comb_start = window_start
+let comb_stop = window_stop
+let comb_spacing = window_spacing
+source benches/breakpoint_comb.ctl
+alter @vcomb[pwl] = comb
+
+* The near-threshold hit's crossing is searched from 80 ns after its charge. OUT was above VTH from 30 ns
+* on at tt and ff, and fell back through it 84 to 105 ns after the charge at ss, tt and ff.
+let decay_from = near_at + 80n
+source benches/decay_stop.ctl
+let near_decay_ns = 1e9*(decay_cross - near_at)
+echo "near_decay_ns = $&near_decay_ns"
+let window_start[5] = decay_cross + 56n
+let window_stop[5] = decay_cross + 100n
+let window_spacing[5] = 0.5n
+let comb_start = window_start
+let comb_stop = window_stop
+let comb_spacing = window_spacing
+source benches/breakpoint_comb.ctl
+alter @vcomb[pwl] = comb
+delete all
 resume
 
 * operating point and frame
@@ -112,8 +169,8 @@ echo "op_ikrum_mv = $&op_ikrum_mv"
 
 * analog power: VDDA at the bench source plus each bench current at its pin, with no clock running
 * While the counter shifts, the average of the VDDA current moves by up to 3% with the solver's charge
-* tolerance, since it holds the bond's ring after each clock edge. Between the hit and the shifting it
-* stays within 0.01%, and it lies within 0.3% of the shifting window's figure at the default tolerance.
+* tolerance, since it holds the bond's ring after each clock edge. Between the preload and the shifting
+* it stays within 0.01%, and it lies within 0.3% of the shifting window's figure at the default tolerance.
 let p_vdda = -i(vsupa)*v(supa)
 meas tran pa avg p_vdda from=1.9u to=2.55u
 meas tran vib avg v(ibias) from=1.9u to=2.55u
@@ -126,19 +183,42 @@ meas tran vth_frame avg v(vth) from=2.6u to=3.8u
 let vth_error_mv = 1000*(vth_frame - $vth_value)
 echo "vth_error_mv = $&vth_error_mv"
 
+* HIT edges of both hits
+echo "near_e = $&near_e"
+meas tran hit_rise when v(xch.hit)=$&hit_level rise=1 from=$&hit_at
+meas tran hit_fall when v(xch.hit)=$&hit_level fall=1 from=$&hit_at
+meas tran near_rise when v(xch.hit)=$&hit_level rise=1 from=$&near_at
+meas tran near_fall when v(xch.hit)=$&hit_level fall=1 from=$&near_at
+let hit_rise_ns = 1e9*(hit_rise - hit_at)
+let hit_fall_ns = 1e9*(hit_fall - hit_at)
+let near_rise_ns = 1e9*(near_rise - near_at)
+let near_fall_ns = 1e9*(near_fall - near_at)
+echo "hit_rise_ns = $&hit_rise_ns"
+echo "hit_fall_ns = $&hit_fall_ns"
+echo "near_rise_ns = $&near_rise_ns"
+echo "near_fall_ns = $&near_fall_ns"
+
 * chip ground and OUT while the other counter shifts, against the calibration's baseline, and the margin
 * left to the threshold
+* OUT and the margin leave out each hit from its charge until 150 ns after its HIT falls. VTH moves with
+* chip ground at the clock edges, so the margin is taken point by point. OUT's lowest point is the real
+* hit's undershoot, 8 to 11 mV below the baseline.
 let base_cal = $base_value
 meas tran out_settled avg v(xch.xfront.out) from=2.5u to=2.6u
 meas tran gnd_max max v(vss) from=2.6u to=3.8u
 meas tran gnd_min min v(vss) from=2.6u to=3.8u
-meas tran out_min min v(xch.xfront.out) from=2.6u to=3.8u
-meas tran out_max max v(xch.xfront.out) from=2.6u to=3.8u
+let kept = (time ge 2.6u)*(time le 3.8u)
+let kept = kept*((time lt hit_at) + (time gt hit_fall + 150n))
+let kept = kept*((time lt near_at) + (time gt near_fall + 150n))
+let out_kept = v(xch.xfront.out)*kept + base_cal*(1 - kept)
+let out_min = vecmin(out_kept)
+let out_max = vecmax(out_kept)
+let margin_v = vecmin(v(vth) - v(xch.xfront.out) + 1 - kept)
 let settle_mv = 1000*(out_settled - base_cal)
 let gnd_excursion_mv = 1000*max(abs(gnd_max), abs(gnd_min))
 let out_excursion_mv = 1000*max(abs(out_max - base_cal), abs(out_min - base_cal))
-let margin_mv = 1000*(vth_frame - out_max)
-let margin_e = 450*(vth_frame - out_max)/(vth_frame - base_cal)
+let margin_mv = 1000*margin_v
+let margin_e = 450*margin_v/(vth_frame - base_cal)
 echo "out_settle_mv = $&settle_mv"
 echo "gnd_excursion_mv = $&gnd_excursion_mv"
 echo "out_excursion_mv = $&out_excursion_mv"
