@@ -13,14 +13,13 @@ rvcal vcal 0 50
 rtest test 0 100
 
 * two real hits while the other counter shifts, each left to the reset's own decay
-* The near-threshold charge is the smallest that fires at the calibrated VTH plus 20 e-: 488 and 492 e-
-* fire in the firing bench at tt (1.20 V) and ff (1.32 V). That bench fails its operating point at ss
-* (1.08 V) on this core, so ss keeps 479 e- from the core before the sampled balance.
+* The near-threshold charge is the smallest that fires at the calibrated VTH plus 20 e-: 488, 477 and
+* 492 e- fire in the firing bench at tt (1.20 V), ss (1.08 V) and ff (1.32 V).
 * The near-threshold hit comes 940 ns after the real one. The real hit leaves OUT 7 to 10 mV below its
 * baseline 450 to 500 ns after its charge at tt and ff, and over the 50 ns before the near-threshold hit
 * OUT averages 0.5 to 1 mV above the baseline. That adds 7 to 13 e- to the near-threshold charge.
 .param hit_at=2.61u near_at=3.55u
-.param near_e={vdd < 1.14 ? 499 : (vdd > 1.26 ? 512 : 508)}
+.param near_e={vdd < 1.14 ? 497 : (vdd > 1.26 ? 512 : 508)}
 isensorhit in 0 pulse(0 {1656*1.602177e-19/5n} {hit_at} 0.1n 0.1n 4.9n 1)
 isensornear in 0 pulse(0 {near_e*1.602177e-19/5n} {near_at} 0.1n 0.1n 4.9n 1)
 

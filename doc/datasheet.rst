@@ -93,12 +93,13 @@ injects 1656 e- at typical (2.00 fF). The rising edge injects about the same cha
 Electrical characteristics
 --------------------------
 
-Every figure is from the extracted core in the channel. Ranges are over the crossings of each corner (0
-and 70 C, 1.08 and 1.32 V). The short benches ran in the ``signoff run`` inside ``.ci/run`` on commit
-81f2908 (2026-12-23, 09:00 to 09:29 UTC); the whole-channel decks ran with the trim register by
-``signoff sim`` on commit 52d18a4 (2026-12-23, 11:53 to 12:25 UTC); the model figures come from
-``signoff sim ... model`` and ``rate`` on commit da5245f, and the discriminator timing from ``signoff
-sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged since.
+Every figure is from the extracted core in the channel, with the reset's sampled balance. Ranges are over
+the crossings of each corner (0 and 70 C, 1.08 and 1.32 V). All ran by ``signoff sim`` on 2026-12-23 on the
+design of commit c28b2b8: pulse, noise and trim in ``make plots`` (22:38 to 22:56 UTC), stability and
+start-up at 21:35 to 21:48 UTC, firing with its rest-state nodesets at 22:01 UTC, the model at 22:27 UTC,
+the channel deck at 20:52 to 21:31 UTC and the quiet deck with its two self-decaying hits at 22:40 to
+23:05 UTC. The injection and rate_shift figures come from ``signoff sim`` on commit 878deeb, whose core
+this design keeps, and the model's count rate from commit da5245f.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +178,9 @@ sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged s
      - counts
      - met
    * - threshold margin left while the other counter shifts
-     - 415
-     - 426
-     - 390
+     - 376
+     - 404
+     - 342
      - e-
      -
    * - analog power (at most 20, tt)
@@ -237,9 +238,9 @@ sim ... firing`` on the design of commit 8d319dc, whose front end is unchanged s
      - %
      - met
    * - S-curve on the model, 50% point and noise
-     - 408, 59
-     - 394, 54
-     - 431, 65
+     - 402, 63
+     - 385, 56
+     - 430, 67
      - e-
      -
 
@@ -303,4 +304,5 @@ Limits of this release
   (3.09 fF at 100 kHz, 2.12 fF at 1 MHz, 1.83 fF at 10 MHz, the model's characterisation), so the S-curve's
   charge calibration at that corner holds for the 2 MHz pulse train only. It was not measured again on
   the present core.
-- The whole-channel decks take 26 to 28 min of CPU a corner against the plan's 20 min.
+- The channel deck takes 36.8 to 38.0 min of CPU a corner against the plan's 20 min, and the quiet deck
+  8.4 to 10.0 min against 10 min.

@@ -259,9 +259,8 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Windows of short steps only where HIT can switch, one shifted word in the channel deck, four in the
        quiet deck.
      - ``.ci/run`` prints its time; each whole-channel bench prints its CPU time through signoff
-     - Open: ``.ci/run`` on commit 81f2908 took 28.8 min on 8 cores. The channel deck took 27.2, 26.3 and
-       27.0 min of CPU at tt, ss and ff against the plan's 20 min, and the quiet deck 7.0, 6.9 and 7.6 min
-       against 10 min (see R4-4).
+     - Missed: the last ``.ci/run`` on record (commit 2b51864) took 53 min on 8 cores against about 30 min,
+       set by the channel deck (see R4-4).
    * - R4-1
      - Hits of one sign pull the baseline down with the count rate: under 40 hits of 1656 e- at 2 MHz a
        450 e- probe read 151, 141 and 177 e- of threshold above a 450 e- reference at tt, ss and ff, since the slow mirror settles
@@ -279,16 +278,15 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - No transistor run lets HIT fall by the reset's own decay with the logic running, nor counts a
        near-threshold hit, and the quiet margin compared VTH's average with OUT's maximum.
      - Moderate to serious
-     - A quiet deck was built that sends a 1656 e- hit at 2.61 us and a near-threshold hit at 3.55 us while the other
+     - The quiet deck sends a 1656 e- hit at 2.61 us and a near-threshold hit at 3.55 us while the other
        counter shifts, both left to the reset's decay, and expects two counts. The near-threshold charge is
-       the firing bench's smallest firing charge plus 20 e- at each corner (512, 499 and 516 e-), the
-       window over the real hit's falling HIT was placed from its own VTH crossing at a second stop, and
-       the margin was the least of VTH minus OUT point by point outside each hit.
+       the firing bench's smallest firing charge plus 20 e- (508, 497 and 512 e- at tt, ss and ff). The
+       windows over both falling HIT edges are placed from each hit's own fall of OUT through VTH, found by
+       pausing the run every 10 ns, and the margin is the least of VTH minus OUT point by point outside
+       each hit.
      - ``quiet`` at tt, ss and ff, row ``no_false_hits``
-     - Open: that deck (commit 9e1926f) met on the core of commit 16897da, 0 false hits with both hits
-       counted once at tt, ss and ff, margin 390, 415 and 351 e-, also tightened at tt (``signoff sim ...
-       quiet``). On the sampled balance it stopped at 2.83 us at every corner in ``.ci/run`` on commit
-       50d16bc, and the quiet deck is back to its former form (doc/failures.rst).
+     - Met: both hits counted once and 0 false hits at tt, ss and ff, least margin 376, 404 and 342 e-,
+       and the same count tightened at tt (``signoff sim ... quiet`` on the sampled balance; doc/failures.rst).
    * - R4-3
      - The drawn core's injection had no bench: the pulse deck metered a schematic injection cell 18% low,
        and the drawn capacitance came from one .ac run.
@@ -306,9 +304,12 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Fails CI
      - Each whole-channel deck is one run whose operating point comes from Newton steps alone: VDDD is 0 V
        through it and comes up in the transient, the front end starts from its rest state at ss, VTH is
-       parked and moved once the run has stopped after the calibration charge. The quiet deck has breakpoint
-       windows after each CLK and SEL edge and chgtol=1e-12, so a clock cycle takes 90 time points instead
+       parked and moved once the run has stopped after the calibration charge. Both decks have breakpoint
+       windows after the logic's own edges and chgtol=1e-12, so a clock cycle takes 90 time points instead
        of 240. ``post.py`` refuses a log that shows gmin or source stepping.
      - ``.ci/run`` prints its time; each whole-channel bench prints its CPU and time points
-     - Quiet deck met: 6.9 to 7.6 min at each corner. Channel deck open: 26.3 to 27.2 min against 20 min,
-       most of its points in the 0.5 ns combs (``.ci/run`` on commit 81f2908).
+     - Time-outs met: no deck needs gmin or source stepping. Quiet deck 9.7, 8.4 and 10.0 min at tt, ss and
+       ff against 10 min with its two self-decaying hits. Channel deck missed: 38.0, 37.5 and 36.8 min
+       against 20 min with chgtol=1e-12 and windows after the logic's own edges, down from 42.3, 41.3 and
+       41.5 min in ``.ci/run`` on commit 50d16bc; most of its points lie in the 0.5 ns combs (``signoff
+       sim ... channel`` and ``quiet``, doc/failures.rst).

@@ -560,9 +560,23 @@ HIT rising during the shifting
 Quiet deck with self-decaying hits on the sampled balance
    In ``.ci/run`` on commit 50d16bc, with the sampled reset balance, that deck stopped with a time step
    too small at 2.828, 2.826 and 2.835 us at tt, ss and ff, about 220 ns after the real hit's charge and
-   some 20 ns after its OUT fell back through VTH, before the window over its falling HIT. The cause was
-   not found in this release, and the quiet deck is back to its former form (one hit before the shifting,
-   taken back after 150 ns), so the self-decaying and near-threshold cases stand open.
+   some 20 ns after its OUT fell back through VTH, before the window over its falling HIT. The deck went
+   back to one hit before the shifting, taken back after 150 ns, while the cause was looked for.
+
+   The run at tt stopped with "trouble with node bonda" at 2.82852 us while HIT was still high. The deck
+   had paused the run on a node condition, OUT falling through VTH, to place that window. The pause landed
+   at 2.82797 us, between breakpoints, and the first steps after the resume failed. Nothing in the
+   circuit switches there: SAMPLE comes back about 97 ns after HIT falls, near 3.0 us, and a run with the
+   same window but no pause near the crossing went on through HIT's fall at 2.905 us. The deck now pauses
+   on time alone, every 10 ns from 150 ns after the real hit (80 ns after the near-threshold one), which
+   ngspice turns into a breakpoint. The crossing is OUT's last fall through VTH before the first pause
+   that finds it below, and the window runs 56 to 100 ns after it, with a corner every 0.5 ns. A crossing
+   that cannot be measured stops the deck, so that the near-threshold hit never takes the real hit's.
+   Run by ``signoff sim ... quiet`` at tt, ss and ff on the sampled balance, the deck counted both hits
+   once and no false hit at each corner, with HIT falling 289 to 305 ns after the real hit's charge and
+   166 to 194 ns after the near-threshold one's (508, 497 and 512 e-), and a least margin of 376, 404 and
+   342 e- in 9.7, 8.4 and 10.0 min of CPU. With every window spacing and the largest step halved it
+   counted the same at tt, margin 377 e-, in 11.1 min and 18,221 points.
 
 Whole-channel CPU on the sampled balance
    With the trim register and the sampled reset balance the channel deck took 42.3, 41.3 and 41.5 min
@@ -576,7 +590,9 @@ Whole-channel CPU on the sampled balance
    and ff in 57,116, 56,744 and 57,877 points and 38.0, 37.5 and 36.8 min of CPU. A quarter of the
    points went, but each now costs 39 to 40 ms against 33 ms, so the CPU fell by a tenth only. Most of
    the points left are in the 0.5 ns combs where HIT can switch (168 corners a pulse at about 4.5 points
-   each). The channel deck's CPU stays missed against 20 min, with this figure.
+   each). The same deck with its step control tightened (every comb spacing halved, the clock windows
+   included, and a 5 ns largest step) also counted 64 at tt, in 68.4 min and 124,725 points. The channel
+   deck's CPU stays missed against 20 min, with the figure above.
 
 Firing bench at ss on the sampled balance
    ``signoff sim ... firing`` at ss on commit c28b2b8 failed with its search's 400 e- end firing, while

@@ -78,7 +78,8 @@ Figures
 -------
 
 From ``python -m kaipixelcounter.scurve --vcal 0.010:0.100:0.001 --pulses 100 --corner C`` at each corner,
-which ran the model bench through ``signoff sim`` first (build/scurve/C, commit da5245f):
+which ran the model bench through ``signoff sim`` first (build/scurve/C, in ``make plots`` on the design
+of commit c28b2b8 with the sampled reset balance, 2026-12-23 22:56 UTC):
 
 .. list-table::
    :header-rows: 1
@@ -88,75 +89,75 @@ which ran the model bench through ``signoff sim`` first (build/scurve/C, commit 
      - ss
      - ff
    * - charge gain at 1656 e-, extracted core (uV/e-)
-     - 70.86
-     - 65.76
-     - 75.62
+     - 69.91
+     - 64.87
+     - 74.55
    * - charge gain at 1656 e-, model (uV/e-)
-     - 72.59
-     - 68.10
-     - 77.03
+     - 71.68
+     - 67.41
+     - 76.01
    * - gain error (limit 5%)
-     - 2.45%
-     - 3.56%
-     - 1.87%
+     - 2.53%
+     - 3.92%
+     - 1.96%
    * - cf (fF)
-     - 1.893
-     - 1.993
-     - 1.817
+     - 1.896
+     - 1.992
+     - 1.823
    * - tau_r (ns)
-     - 15.03
-     - 14.57
-     - 16.06
+     - 16.98
+     - 16.52
+     - 18.14
    * - i_return (nA)
-     - 1.556
-     - 1.538
-     - 1.617
+     - 1.552
+     - 1.533
+     - 1.612
    * - v_slope (mV)
-     - 66.7
+     - 66.8
      - 59.5
-     - 80.1
+     - 80.2
    * - tau_tail (ns), kick
-     - 85.5, 0.148
-     - 81.7, 0.163
-     - 92.4, 0.125
+     - 94.3, 0.147
+     - 89.6, 0.160
+     - 102.2, 0.125
    * - tau_slow (us), slow_gain
-     - 18.98, 1.001
-     - 18.67, 1.006
-     - 19.90, 0.989
+     - 19.13, 1.008
+     - 18.80, 1.013
+     - 19.96, 0.997
    * - baseline less VBL (mV)
      - -0.94
-     - -0.49
-     - -1.78
+     - -0.50
+     - -1.62
    * - cinj at 1 MHz (fF)
-     - 2.008
-     - 2.149
-     - 2.124
+     - 2.002
+     - 2.126
+     - 2.148
    * - rising trip less VTH, hysteresis (mV)
      - 0.77, 12.73
-     - 0.31, 11.05
-     - 1.53, 14.83
+     - 0.30, 11.05
+     - 1.52, 14.83
    * - delay to HIT for 30 mV and 6 mV (ns)
      - 20.9, 40.8
      - 17.0, 30.0
-     - 25.4, 51.6
+     - 25.4, 51.7
    * - ENC estimated from .noise (e- rms)
-     - 63.3
-     - 61.4
-     - 67.1
+     - 66.1
+     - 64.1
+     - 70.1
    * - S-curve threshold (e-)
-     - 408.2
-     - 393.6
-     - 430.5
+     - 401.9
+     - 384.9
+     - 430.4
    * - S-curve noise (e- rms)
-     - 58.7
-     - 54.1
-     - 64.6
+     - 63.0
+     - 56.3
+     - 67.4
    * - S-curve fit residual (rms of the hit fraction)
-     - 0.014
-     - 0.010
+     - 0.013
+     - 0.013
      - 0.014
 
-The model reads 1.9 to 3.6% high. Its amplifier is linear, while OUT of the transistors is compressed at
+The model reads 2.0 to 3.9% high. Its amplifier is linear, while OUT of the transistors is compressed at
 the top of its range (the gain ratio of the pulse bench), which fits the error being largest at ss, where
 the range is smallest.
 

@@ -39,12 +39,15 @@ IN.
 
 ## Results
 
-Figures are from the extracted core in the channel, over the corners tt (1.20 V, 27 C), ss (1.08 V, 0 C)
-and ff (1.32 V, 70 C), each also at 0 and 70 C and at 1.08 and 1.32 V where the row asks for it. They come
-from the `signoff run signoff/kaipixelcounter.toml` inside `.ci/run` on a clean clone of commit 81f2908
-(2026-12-23, 09:00 to 09:29 UTC), which ended SIGNOFF OPEN with every row met that is not in
-`signoff/pending`. The SEL-swap rows at the crossings come from `signoff sim crossings/crossings.toml
-sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on the RTL of the same commit.
+Figures are from the extracted core in the channel, with the reset's sampled balance, over the corners tt
+(1.20 V, 27 C), ss (1.08 V, 0 C) and ff (1.32 V, 70 C), each also at 0 and 70 C and at 1.08 and 1.32 V where
+the row asks for it. They come from `signoff sim signoff/kaipixelcounter.toml` runs on 2026-12-23 on the
+design of commit c28b2b8, which this release keeps: pulse, noise and trim in `make plots` (22:38 to 22:56
+UTC), stability and start-up at 21:35 to 21:48 UTC, firing at 22:01 UTC, the model at 22:27 UTC, the
+channel deck at 20:52 to 21:31 UTC and the quiet deck at 22:40 to 23:05 UTC. The injection and rate_shift
+rows come from `signoff sim` on commit 878deeb, with the same core. The SEL-swap rows at the crossings come
+from `signoff sim crossings/crossings.toml sel_swap` (doc/crossings.rst), and the flow rows from `signoff
+sim ... flow` on the RTL of commit 52d18a4.
 
 | row | limit | result | state |
 |---|---|---|---|
@@ -56,7 +59,7 @@ sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on 
 | booster phase margin | at least 60 deg | 73.9 to 75.8 deg | met |
 | start-up to 2 mV | at most 1000 us | 29 to 73 us | met |
 | 64 counts after 64 pulses, tt and every corner | exactly 64 | 64 at tt, ss and ff | met |
-| no false hits while the other counter shifts | 0 counts | 0 at tt, ss and ff, with the one real hit counted at each | met |
+| no false hits while the other counter shifts | 0 counts | 0 at tt, ss and ff, with a self-decaying 1656 e- hit and a near-threshold hit counted once each | met |
 | analog power at tt | at most 20 uW | 15.9 uW | met |
 | threshold dispersion after trim, 30 samples | at most 35 e- rms | 6.9 to 7.3 e- at tt, ss and ff (30 of 30 samples each) | met |
 | threshold dispersion before trim (reported) | | 58.2 to 65.1 e- at tt, ss and ff | |
@@ -71,7 +74,7 @@ sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on 
 | model charge gain against the extracted core, at 1656 e- | within 5% | 2.53, 3.92 and 1.96% at tt, ss and ff | met in `signoff sim` |
 | discriminator hysteresis (project row) | at least 10 mV | 12.7, 11.1 and 14.8 mV at tt, ss and ff | met in `signoff sim` |
 | model count rate against Nin*exp(-Nin*tau), stretch | within 10% | 6.5% at tt | met in `signoff sim` |
-| S-curve on the model, threshold and noise (reported) | | 408 and 59 e- at tt, 394 and 54 e- at ss, 431 and 65 e- at ff | |
+| S-curve on the model, threshold and noise (reported) | | 402 and 63 e- at tt, 385 and 56 e- at ss, 430 and 67 e- at ff | |
 | stock OpenROAD flow, route violations | exactly 0 | 0 | met in `signoff sim` |
 | setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.141 and 0.235 ns | met in `signoff sim` |
 | setup and hold slack at the fast corner, 5% derate | at least 0 ns | 1.570 and 0.150 ns | met in `signoff sim` |
@@ -81,10 +84,12 @@ sel_swap` (doc/crossings.rst), and the flow rows from `signoff sim ... flow` on 
 The ENC is referred to the charge gain at 450 e-, the threshold, which is what an S-curve there measures.
 The discriminator fires 17.5 to 23.5 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
 at the calibrated VTH is 477 to 492 e- (`firing` bench), so an S-curve finds its 50% point above the static
-threshold that the trim search trims. The quiet deck sends one real hit before the shifting, which must
-count, and reads chip ground within 2.9 to 8.0 mV of bench ground and OUT within 1.5 to 4.2 mV of its
-baseline while the other counter shifts, which leaves 394 to 428 e- of the 450 e- threshold. Run with its
-step control tightened at tt, it reads OUT 0.35 mV further out and leaves 414 e- (doc/failures.rst).
+threshold that the trim search trims. The quiet deck sends a 1656 e- hit and a near-threshold hit (the
+smallest firing charge plus 20 e-) while the other counter shifts, both left to the reset's own decay,
+and each must count exactly once. It reads chip ground within 3.9 to 7.8 mV of bench ground and OUT within
+8.1 to 11.4 mV of its baseline outside the hits, mostly the real hit's undershoot, and the least of VTH
+minus OUT over the shifting window leaves 342 to 404 e- of the 450 e- threshold. Run with its step control
+tightened at tt, it counts the same and leaves 377 e- against 376 e- (doc/failures.rst).
 
 The flow and logic-bench rows come from `signoff sim signoff/kaipixelcounter.toml flow logic` on the RTL
 of commit 52d18a4, with the trim register (2026-12-23, 12:25 UTC). The routed block is timed at the flow's
@@ -97,18 +102,23 @@ Each whole-channel deck is one run. Its operating point comes from Newton steps 
 0 V and VTH parked 100 mV above VBL. VDDD comes up from 20 to 120 ns with RST_N low, a 450 e- charge at
 600 ns calibrates the threshold, and the run stops at 0.95 us while VTH is moved to that value. Sources
 that load nothing, written by each deck, put breakpoints wherever the logic switches: every 0.5 ns where
-HIT can switch, every 1 or 2 ns over the VDDD ramp, and in the quiet deck after each CLK and SEL edge
-(doc/failures.rst gives every variant tried). CPU time of one thread, as each deck prints it through
-ngspice's `rusage`, in the same `.ci/run`:
+HIT can switch (0.25 ns where it rises in the channel deck), every 1 or 2 ns over the VDDD ramp, and after
+each CLK and SEL edge (and TEST and RST_N edge in the channel deck). Both decks run with chgtol=1e-12, so that the step grows again once
+the bonds' ring after an edge has died down (doc/failures.rst gives every variant tried). CPU time of one
+thread, as each deck prints it through ngspice's `rusage`:
 
 | deck | tt | ss | ff | plan |
 |---|---|---|---|---|
-| channel (34 us frame, 64 pulses, one shifted word) | 27.2 min, 59,643 points | 26.3 min, 59,041 points | 27.0 min, 61,688 points | 20 min |
-| quiet (4.35 us frame, 90 clocks) | 7.0 min, 11,348 points | 6.9 min, 10,816 points | 7.6 min, 12,339 points | 10 min |
-| quiet on the sampled balance, `signoff sim` after the `.ci/run` above | 7.3 min, 11,427 points | 7.2 min, 10,388 points | 7.5 min, 12,312 points | 10 min |
+| channel (34 us frame, 64 pulses, one shifted word), `.ci/run` on commit 50d16bc | 42.3 min, 76,258 points | 41.3 min, 75,141 points | 41.5 min, 78,494 points | 20 min |
+| channel with chgtol and the clock windows, `signoff sim` on c28b2b8's design | 38.0 min, 57,116 points | 37.5 min, 56,744 points | 36.8 min, 57,877 points | 20 min |
+| the same, step control tightened | 68.4 min, 124,725 points | | | |
+| quiet (4.35 us frame, 90 clocks, two self-decaying hits), `signoff sim` | 9.7 min, 12,601 points | 8.4 min, 11,639 points | 10.0 min, 13,526 points | 10 min |
+| the same, step control tightened | 11.1 min, 18,221 points | | | |
 
-The channel deck misses the plan's 20 min at every corner, and `.ci/run` took 28.8 min on 8 cores (with
-other work on the machine) against about 30. `signoff/pending` lists every open row with its reason.
+The channel deck's CPU is missed: 36.8 to 38.0 min a corner against the plan's 20 min, after the attempts
+recorded in doc/failures.rst. The quiet deck's stands at the plan's 10 min at ff. The last `.ci/run` on
+record (commit 2b51864) took 53 min (3200 s) on 8 cores against about 30 min, set by the channel deck.
+`signoff/pending` lists every open row and figure with its reason.
 
 ## Using it
 
