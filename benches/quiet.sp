@@ -140,7 +140,7 @@ source benches/breakpoint_comb.ctl
 alter @vcomb[pwl] = comb
 
 * The near-threshold hit's crossing is searched from 80 ns after its charge. OUT was above VTH from 30 ns
-* on at tt and ff, and fell back through it 84 to 105 ns after the charge at ss, tt and ff.
+* on at tt and ff, and fell back through it 83 to 105 ns after the charge at ss, tt and ff.
 let decay_from = near_at + 80n
 source benches/decay_stop.ctl
 let near_decay_ns = 1e9*(decay_cross - near_at)
