@@ -259,8 +259,8 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Windows of short steps only where HIT can switch, one shifted word in the channel deck, four in the
        quiet deck.
      - ``.ci/run`` prints its time; each whole-channel bench prints its CPU time through signoff
-     - Missed: the last ``.ci/run`` on record (commit 2b51864) took 53 min on 8 cores against about 30 min,
-       set by the channel deck (see R4-4).
+     - Missed: ``.ci/run`` on a clean clone of commit ff8b731 passed in 33 min (1975 s) on 8 cores against
+       about 30 min, and took 53 min on commit 2b51864, set by the channel deck (see R4-4).
    * - R4-1
      - Hits of one sign pull the baseline down with the count rate: under 40 hits of 1656 e- at 2 MHz a
        450 e- probe read 151, 141 and 177 e- of threshold above a 450 e- reference at tt, ss and ff, since the slow mirror settles
@@ -308,8 +308,9 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
        windows after the logic's own edges and chgtol=1e-12, so a clock cycle takes 90 time points instead
        of 240. ``post.py`` refuses a log that shows gmin or source stepping.
      - ``.ci/run`` prints its time; each whole-channel bench prints its CPU and time points
-     - Time-outs met: no deck needs gmin or source stepping. Quiet deck 9.7, 8.4 and 10.0 min at tt, ss and
-       ff against 10 min with its two self-decaying hits. Channel deck missed: 38.0, 37.5 and 36.8 min
-       against 20 min with chgtol=1e-12 and windows after the logic's own edges, down from 42.3, 41.3 and
-       41.5 min in ``.ci/run`` on commit 50d16bc; most of its points lie in the 0.5 ns combs (``signoff
-       sim ... channel`` and ``quiet``, doc/failures.rst).
+     - Time-outs met: no deck needs gmin or source stepping. In ``.ci/run`` on commit ff8b731 the quiet deck
+       took 7.0, 7.1 and 7.1 min at tt, ss and ff against 10 min with its two self-decaying hits (8.4 to
+       10.0 min in ``signoff sim`` on a busier machine). Channel deck missed: 29.3, 28.7 and 27.7 min
+       against 20 min in the same run with chgtol=1e-12 and windows after the logic's own edges, in 57,116
+       to 57,877 points against 75,141 to 78,494 in ``.ci/run`` on commit 50d16bc; most of its points lie
+       in the 0.5 ns combs (doc/failures.rst).

@@ -592,7 +592,8 @@ Whole-channel CPU on the sampled balance
    the points left are in the 0.5 ns combs where HIT can switch (168 corners a pulse at about 4.5 points
    each). The same deck with its step control tightened (every comb spacing halved, the clock windows
    included, and a 5 ns largest step) also counted 64 at tt, in 68.4 min and 124,725 points. The channel
-   deck's CPU stays missed against 20 min, with the figure above.
+   deck's CPU stays missed against 20 min. In ``.ci/run`` on a clean clone of commit ff8b731 the same
+   points took 29.3, 28.7 and 27.7 min at tt, ss and ff.
 
 Firing bench at ss on the sampled balance
    ``signoff sim ... firing`` at ss on commit c28b2b8 failed with its search's 400 e- end firing, while

@@ -112,12 +112,17 @@ thread, as each deck prints it through ngspice's `rusage`:
 | channel (34 us frame, 64 pulses, one shifted word), `.ci/run` on commit 50d16bc | 42.3 min, 76,258 points | 41.3 min, 75,141 points | 41.5 min, 78,494 points | 20 min |
 | channel with chgtol and the clock windows, `signoff sim` on c28b2b8's design | 38.0 min, 57,116 points | 37.5 min, 56,744 points | 36.8 min, 57,877 points | 20 min |
 | the same, step control tightened | 68.4 min, 124,725 points | | | |
+| channel, `.ci/run` on a clean clone of commit ff8b731 | 29.3 min, 57,116 points | 28.7 min, 56,744 points | 27.7 min, 57,877 points | 20 min |
 | quiet (4.35 us frame, 90 clocks, two self-decaying hits), `signoff sim` | 9.7 min, 12,601 points | 8.4 min, 11,639 points | 10.0 min, 13,526 points | 10 min |
 | the same, step control tightened | 11.1 min, 18,221 points | | | |
+| quiet, `.ci/run` on a clean clone of commit ff8b731 | 7.0 min, 12,601 points | 7.1 min, 11,639 points | 7.1 min, 13,526 points | 10 min |
 
-The channel deck's CPU is missed: 36.8 to 38.0 min a corner against the plan's 20 min, after the attempts
-recorded in doc/failures.rst. The quiet deck's stands at the plan's 10 min at ff. The last `.ci/run` on
-record (commit 2b51864) took 53 min (3200 s) on 8 cores against about 30 min, set by the channel deck.
+The same runs give the same time points in `signoff sim` and in `.ci/run`, but a point cost 39 to 40 ms
+in the first, with more work on the machine, against 30 in the second. The channel deck's CPU is missed:
+27.7 to 38.0 min a corner against the plan's 20 min, after the attempts recorded in doc/failures.rst. The
+quiet deck takes 7.0 to 10.0 min against 10 min. `.ci/run` on a clean clone of commit ff8b731 passed in
+33 min (1975 s, 2026-12-23, 23:16 to 23:49 UTC) on 8 cores against about 30 min, set by the channel deck;
+the one before it, on commit 2b51864, took 53 min.
 `signoff/pending` lists every open row and figure with its reason.
 
 ## Using it
