@@ -1,4 +1,5 @@
-*ng_script stops the run until a hit's OUT is back below VTH, and gives that crossing in decay_cross (s)
+*ng_script stops the run until a hit's OUT is back below VTH, gives that crossing in decay_cross (s) and
+*places breakpoint window decay_window of vcomb over HIT's falling edge, 56 to 100 ns after it
 .control
 * The run stops on time alone, every 10 ns after decay_from. ngspice sets a breakpoint at such a stop,
 * and the run resumes from just after it. A stop on a condition of a node lands between breakpoints: at
@@ -28,4 +29,14 @@ if decay_cross eq 0
   echo "quiet bench failed: OUT was below VTH already at $&decay_from s"
   quit 1
 end
+
+* window over HIT's falling edge
+let window_start[decay_window] = decay_cross + 56n
+let window_stop[decay_window] = decay_cross + 100n
+let window_spacing[decay_window] = 0.5n
+let comb_start = window_start
+let comb_stop = window_stop
+let comb_spacing = window_spacing
+source benches/breakpoint_comb.ctl
+alter @vcomb[pwl] = comb
 .endc

@@ -127,32 +127,18 @@ delete all
 * a charge at 200 ns left OUT 2.5 to 4.2 mV low at 590 ns, and VTH came out 3.2 to 5.3 mV low. SAMPLE
 * returned 97 ns after HIT fell at tt and ff, outside the windows, and the runs went through it.
 let decay_from = hit_at + 150n
+let decay_window = 3
 source benches/decay_stop.ctl
 let decay_ns = 1e9*(decay_cross - hit_at)
 echo "decay_ns = $&decay_ns"
-let window_start[3] = decay_cross + 56n
-let window_stop[3] = decay_cross + 100n
-let window_spacing[3] = 0.5n
-let comb_start = window_start
-let comb_stop = window_stop
-let comb_spacing = window_spacing
-source benches/breakpoint_comb.ctl
-alter @vcomb[pwl] = comb
 
 * The near-threshold hit's crossing is searched from 80 ns after its charge. OUT was above VTH from 30 ns
 * on at tt and ff, and fell back through it 83 to 105 ns after the charge at ss, tt and ff.
 let decay_from = near_at + 80n
+let decay_window = 5
 source benches/decay_stop.ctl
 let near_decay_ns = 1e9*(decay_cross - near_at)
 echo "near_decay_ns = $&near_decay_ns"
-let window_start[5] = decay_cross + 56n
-let window_stop[5] = decay_cross + 100n
-let window_spacing[5] = 0.5n
-let comb_start = window_start
-let comb_stop = window_stop
-let comb_spacing = window_spacing
-source benches/breakpoint_comb.ctl
-alter @vcomb[pwl] = comb
 delete all
 resume
 
