@@ -21,16 +21,22 @@ vsin sin_p sin_n pwl(0 0 0.2n {v} 20n {v} 20.2n 0 40n 0 40.2n {v} 60n {v} 60.2n 
 + 220.2n 0 240n 0 240.2n {v} 260n {v} 260.2n 0 280n 0 280.2n {v} 300n {v} 300.2n 0) td={td}
 .ends wordburst
 
-* VCAL: 64 pulses of 132.5 mV for 250 ns from 1 us, 1 ns edges through 50 Ohm
-* Each falling edge injects 1656 e-. The second source holds VCAL high from the 65th rising edge on, so
-* pulse 64's HIT falls at that edge, as every other pulse's does, and not by the reset's slow decay.
-vcal1 vcal_a 0 pulse(0 0.1325 1u 1n 1n 249n 500n)
-vcal2 vcal_a vcal_src pulse(0 -0.1325 33.25u 1n 1n 249n 500n)
+* VCAL: 64 pulses of 132.5 mV at 2 MHz, 1 ns edges through 50 Ohm
+* Each falling edge, at 1.25 us and every 500 ns after it, injects 1656 e-, and the rising edge 150 ns
+* later takes it back while OUT is still well above VTH. HIT then falls at that edge after a steady
+* delay, and not where the reset's slow decay crosses VTH, about 250 ns after the charge. VCAL first
+* rises at 1 us, after the calibration, and pulse 1 rides on what follows: a negative 1656 e- step with
+* OUT at rest and SAMPLE high drove OUT 44 mV above its baseline 340 ns later, past VTH, and a first
+* step at 0.9 us fired HIT (doc/failures.rst). The third source holds VCAL high from pulse 64's rising
+* edge on.
+vcal0 vcal_b 0 pwl(0 0 1u 0 1.001u 0.1325 1.25u 0.1325 1.251u 0)
+vcal1 vcal_a vcal_b pulse(0 0.1325 1.4u 1n 1n 349n 500n)
+vcal2 vcal_a vcal_src pulse(0 -0.1325 33.25u 1n 1n 149n 500n)
 rvcal vcal_src vcal 50
 
-* TEST: high, one toggle while VCAL rests after pulse 33
+* TEST: high, one toggle while VCAL rests at 0 V with pulse 33's charge on
 vtest1 test_a 0 {vddd}
-vtest2 test_a test_src pulse(0 {vddd} 17.33u 0.2n 0.2n 80n 1)
+vtest2 test_a test_src pulse(0 {vddd} 17.29u 0.2n 0.2n 80n 1)
 rtest test_src test 100
 
 * CLK and SIN: the other counter shifts one word while this one counts, then 15 clocks read the
@@ -50,18 +56,20 @@ rsel sel_src sel 100
 vrst rst_src 0 pulse(0 {vddd} 200n 0.2n 0.2n 1 2)
 rrst rst_src rst_n 100
 
-* Step control over the HIT edges. With the extracted core, HIT rose 26.5 to 27.3 ns after a VCAL falling
-* edge and fell 26.9 to 40.1 ns after a rising one at ff (a 2.1 us cut with a 0.2 ns largest step). A time
-* step of a few ns that lands on a HIT edge never converges again: ngspice retries from the failed
-* iterate, and the kit's OSDI MOS models have no predictor (doc/failures.rst). The corners of this
-* source, written by the control section every 0.5 ns from 16 to 56 ns after each rising VCAL edge,
-* every 0.25 ns from 14 to 36 ns after each falling one and every 1 ns over the VDDD ramp, are
-* breakpoints, where ngspice shortens the step and drops the order. It loads nothing but 1 GOhm and is
-* no part of the channel. With the trim register in the logic, 0.5 ns corners on HIT's rising edge let
-* the run stop there at ff, and with the sampled reset balance the run stopped 47 ns after a rising edge at ss
-* (doc/failures.rst).
+* Step control over the HIT edges. A time step of a few ns that lands on a HIT edge never converges
+* again: ngspice retries from the failed iterate, and the kit's OSDI MOS models have no predictor
+* (doc/failures.rst). The corners of this source are breakpoints, where ngspice shortens the step and
+* drops the order; it loads nothing but 1 GOhm and is no part of the channel. Each corner costs 4 to 5
+* time points, since ngspice restarts after it with a tenth of the distance to the next one, so the
+* windows are placed where HIT switches: wide over pulses 1 to 5, while the frame settles, and from
+* 4 ns before to 6 ns after pulse 5's edges over every later pulse (control section).
 vstep step 0 pwl(0 0 1 0)
 rstep step 0 1g
+.csparam hit_level={vddd/2}
+
+* Breakpoints where the logic switches, written by the control section: corners every 1 ns over the VDDD
+* ramp, every 0.5 ns for 8 ns after RST_N, SEL and each TEST edge, and every 0.2 ns from 0.2 to 1 ns
+* after each CLK edge. This source drives 1 GOhm only.
 vclockcomb clock_comb 0 pwl(0 0 1 0)
 rclockcomb clock_comb 0 1g
 
@@ -75,42 +83,103 @@ rclockcomb clock_comb 0 1g
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xch.xfront.out) v(ibias) v(ikrum) v(clk) v(sout)
+save v(xch.xfront.out) v(ibias) v(ikrum) v(clk) v(sout) v(xch.hit)
 
-* breakpoint windows: the VDDD ramp, then after each of 65 rising and 64 falling VCAL edges
-let comb_window = vector(130)
-let comb_pulse = floor((comb_window - 1)/2)
-let comb_falling = comb_window - 1 - 2*comb_pulse
-let comb_start = 1u + comb_pulse*500n + comb_falling*264n + (1 - comb_falling)*16n
-let comb_stop = comb_start + 40n - comb_falling*18n
-let comb_spacing = comb_start*0 + 0.5n - comb_falling*0.25n
-let comb_start[0] = 20n
-let comb_stop[0] = 120n
-let comb_spacing[0] = 1n
+* breakpoint windows over the HIT edges of pulses 1 to 5, from 10 to 36 ns after each charge (a corner
+* every 0.25 ns) and from 10 to 56 ns after it is taken back (every 0.5 ns), and 20 ns of coarse corners
+* after the stop that measures pulse 5
+* Pulse 1 rides on the overshoot of VCAL's first rising edge, and its HIT fell 69 to 72 ns after its
+* charge was taken back (a 6.3 us cut at tt, ss and ff), so its window runs to 80 ns. In that cut the
+* edges of pulses 5 to 10 lay within 0.5 ns of each other at each corner, and those of pulses 1 to 4 up to
+* 29 ns away from them. A PWL source takes its next corner as a breakpoint only when the run lands on one
+* of its corners, so the windows that replace these keep them.
+let first_index = vector(11)
+let first_pulse = floor(first_index/2)
+let first_falling = first_index - 2*first_pulse
+let first_start = 1.25u + first_pulse*500n + 10n + first_falling*150n
+let first_stop = first_start + 26n + first_falling*20n
+let first_spacing = first_start*0 + 0.25n + first_falling*0.25n
+let first_stop[1] = first_start[1] + 70n
+let first_start[10] = 3.47u
+let first_stop[10] = 3.49u
+let first_spacing[10] = 10n
+let comb_start = first_start
+let comb_stop = first_stop
+let comb_spacing = first_spacing
 source benches/breakpoint_comb.ctl
 alter @vstep[pwl] = comb
 
-* breakpoint windows after the logic's own edges: RST_N, each CLK edge of the word and the read-back,
-* the two TEST edges and SEL
-let clock_window = vector(64)
+* breakpoint windows: the VDDD ramp, RST_N, each CLK edge of the word and the read-back, the two TEST
+* edges and SEL
+let clock_index = vector(65)
+let clock_window = clock_index - 1
 let in_word = (clock_window ge 1)*(clock_window le 30)
 let in_read = clock_window ge 34
 let in_clock = in_word + in_read
 let comb_start = in_word*(1.23u + clock_window*10n + 0.2n) + in_read*(33.7u + (clock_window - 34)*10n + 0.2n)
-let comb_start[0] = 200n
-let comb_start[31] = 17.33u
-let comb_start[32] = 17.41u
-let comb_start[33] = 33.6u
+let comb_start[1] = 200n
+let comb_start[32] = 17.29u
+let comb_start[33] = 17.37u
+let comb_start[34] = 33.6u
 let comb_spacing = 0.2n + (1 - in_clock)*0.3n
 let comb_stop = comb_start + 0.8n + (1 - in_clock)*7.2n
+let comb_start[0] = 20n
+let comb_stop[0] = 120n
+let comb_spacing[0] = 1n
 source benches/breakpoint_comb.ctl
 alter @vclockcomb[pwl] = comb
 
-* one run, 10 ns largest step outside the windows of vstep, stopped while the threshold is set
+* one run, 10 ns largest step outside the windows, stopped while the threshold is set
 stop when time > 0.95u
 tran 10n 34.05u
 source benches/threshold_calibration.ctl
 delete all
+
+* stopped again after pulse 5, to place the windows over the HIT edges of pulses 6 to 64 from its delays
+stop when time > 3.46u
+resume
+delete all
+let hit_rise = 0
+let hit_fall = 0
+meas tran hit_rise when v(xch.hit)=$&hit_level rise=1 from=3.25u to=3.4u
+meas tran hit_fall when v(xch.hit)=$&hit_level fall=1 from=3.4u to=3.46u
+if hit_rise eq 0
+  echo "channel bench failed: pulse 5's HIT did not rise"
+  quit 1
+end
+if hit_fall eq 0
+  echo "channel bench failed: pulse 5's HIT did not fall"
+  quit 1
+end
+let rise_delay = hit_rise - 3.25u
+let fall_delay = hit_fall - 3.4u
+let rise_ns = 1e9*rise_delay
+let fall_ns = 1e9*fall_delay
+echo "hit_rise_delay_ns = $&rise_ns"
+echo "hit_fall_delay_ns = $&fall_ns"
+
+* windows over the HIT edges of pulses 6 to 64, after the 11 above
+let hit_index = vector(129)
+let hit_window = hit_index - 11
+let later = floor(hit_window/2) + 5
+let falling = hit_window - 2*floor(hit_window/2)
+let edge_at = 1.25u + later*500n + (1 - falling)*rise_delay + falling*(150n + fall_delay)
+let comb_start = edge_at - 4n
+let comb_stop = edge_at + 6n
+let comb_spacing = comb_start*0 + 0.25n + falling*0.25n
+let k = 0
+while k < 11
+  let comb_start[k] = first_start[k]
+  let comb_stop[k] = first_stop[k]
+  let comb_spacing[k] = first_spacing[k]
+  let later[k] = first_pulse[k]
+  let falling[k] = first_falling[k]
+  let k = k + 1
+end
+let hit_start = comb_start
+let hit_stop = comb_stop
+source benches/breakpoint_comb.ctl
+alter @vstep[pwl] = comb
 resume
 
 * operating point and frame
@@ -135,7 +204,7 @@ let peak_low = 10
 let peak_high = 0
 while k < 64
   let t_from = 1.25u + k*500n
-  let t_to = t_from + 245n
+  let t_to = t_from + 145n
   meas tran pk max v(xch.xfront.out) from=$&t_from to=$&t_to
   if k = 0
     let peak_first = pk
@@ -152,6 +221,63 @@ end
 echo "peak_first_v = $&peak_first"
 echo "peak_low_v = $&peak_low"
 echo "peak_high_v = $&peak_high"
+
+* Each HIT edge must have at least 1 ns of its window before it and 4 ns after it, where the flops and the
+* edge-to-pulse stage switch, or the run went through it with steps that the bench did not control. At ff
+* the edges of pulses 6 to 64 moved by up to 2.3 ns from pulse 5's over the frame. Delays are from the VCAL
+* edge that makes the edge; the figures are of pulses 6 to 64.
+let outside = 0
+let rise_low = 1000
+let rise_high = 0
+let fall_low = 1000
+let fall_high = 0
+let k = 0
+while k < 129
+  if k ne 10
+    let t_from = 1.25u + later[k]*500n + falling[k]*150n
+    let t_to = t_from + 100n
+    let edge = 0
+    if falling[k] = 0
+      meas tran edge when v(xch.hit)=$&hit_level rise=1 from=$&t_from to=$&t_to
+    else
+      meas tran edge when v(xch.hit)=$&hit_level fall=1 from=$&t_from to=$&t_to
+    end
+    if edge < hit_start[k] + 1n
+      let outside = outside + 1
+    end
+    if edge > hit_stop[k] - 4n
+      let outside = outside + 1
+    end
+    let delay = 1e9*(edge - t_from)
+    if k > 10
+      if falling[k] = 0
+        if delay < rise_low
+          let rise_low = delay
+        end
+        if delay > rise_high
+          let rise_high = delay
+        end
+      else
+        if delay < fall_low
+          let fall_low = delay
+        end
+        if delay > fall_high
+          let fall_high = delay
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+echo "hit_rise_delay_min_ns = $&rise_low"
+echo "hit_rise_delay_max_ns = $&rise_high"
+echo "hit_fall_delay_min_ns = $&fall_low"
+echo "hit_fall_delay_max_ns = $&fall_high"
+echo "hit_edges_outside_windows = $&outside"
+if outside > 0
+  echo "channel bench failed: $&outside HIT edges lie outside the part of their windows that covers them"
+  quit 1
+end
 
 wrdata readout.txt v(clk) v(sout)
 rusage time

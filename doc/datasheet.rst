@@ -304,5 +304,6 @@ Limits of this release
   (3.09 fF at 100 kHz, 2.12 fF at 1 MHz, 1.83 fF at 10 MHz, the model's characterisation), so the S-curve's
   charge calibration at that corner holds for the 2 MHz pulse train only. It was not measured again on
   the present core.
-- The channel deck takes 27.7 to 29.3 min of CPU a corner in ``.ci/run`` on commit ff8b731 against the
-  plan's 20 min, and the quiet deck 7.0 to 7.1 min against 10 min.
+- The channel deck took 27.7 to 29.3 min of CPU a corner in ``.ci/run`` on commit ff8b731 against the
+  plan's 20 min, and 19.3 to 20.0 min in ``signoff sim`` with its windows placed from pulse 5's HIT edges
+  (2026-12-24); the quiet deck takes 7.0 to 7.1 min against 10 min.

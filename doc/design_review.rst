@@ -310,7 +310,8 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - ``.ci/run`` prints its time; each whole-channel bench prints its CPU and time points
      - Time-outs met: no deck needs gmin or source stepping. In ``.ci/run`` on commit ff8b731 the quiet deck
        took 7.0, 7.1 and 7.1 min at tt, ss and ff against 10 min with its two self-decaying hits (8.4 to
-       10.0 min in ``signoff sim`` on a busier machine). Channel deck missed: 29.3, 28.7 and 27.7 min
-       against 20 min in the same run with chgtol=1e-12 and windows after the logic's own edges, in 57,116
-       to 57,877 points against 75,141 to 78,494 in ``.ci/run`` on commit 50d16bc; most of its points lie
-       in the 0.5 ns combs (doc/failures.rst).
+       10.0 min in ``signoff sim`` on a busier machine), and the channel deck 29.3, 28.7 and 27.7 min in
+       57,116 to 57,877 points. The channel deck now takes each charge back 150 ns after it and places a
+       10 ns window over each HIT edge of pulses 6 to 64 from pulse 5's delays: 64 of 64 at tt, ss and ff
+       in 29,428 to 30,257 points and 19.3 to 20.0 min against 20 min (``signoff sim``, four runs at once,
+       2026-12-24; doc/failures.rst).

@@ -602,3 +602,42 @@ Firing bench at ss on the sampled balance
    their rest levels) the smallest firing charge is 488, 477 and 492 e- at tt, ss and ff, and 1656 e-
    fires 20.3, 17.5 and 23.5 ns after OUT crosses VTH. Run again with every largest step halved, tt and ss
    read the same charges and delays to 0.01 ns.
+
+Whole-channel CPU: windows where HIT switches
+   The channel deck spent 48,000 of its 57,000 time points in breakpoint combs 22 and 40 ns wide over
+   every HIT edge, at 4 to 5 points a corner, and took 27.7 to 38.0 min of CPU against the plan's 20.
+   Narrower windows need edges that come where the bench expects them. With each charge taken back
+   250 ns after it, HIT's fall raced the reset's own decay through VTH and wandered by 8 ns from pulse to
+   pulse. The charge is now taken back 150 ns after it, while OUT is still 50 to 59 mV above VTH; OUT
+   falls back through VTH 8 to 10 ns later and HIT 32 to 35 ns after that. Four attempts, each run by
+   ``signoff sim ... channel`` at tt, ss and ff:
+
+   - VCAL first rose at 0.9 us, so that every pulse had the same 350 ns high. The negative 1656 e- step
+     with OUT at rest and SAMPLE high drove OUT 44 mV above its baseline 340 ns later, past VTH, and HIT
+     fired with no charge at 1.2375 us (tt). VCAL now first rises at 1 us, as before, and pulse 1 rides
+     on that overshoot.
+   - Narrow windows from pulse 2's delays, held to short steps by two step limiters (a sine across 1 nF
+     whose truncation error holds the step to a tenth of its period, 10 points a ns for 0.1 to 0.15 ns
+     steps against 18 a ns for a 0.25 ns comb) in place of the combs: the run stopped with a time step
+     too small at 8.27, 4.44 and 5.45 us at tt, ss and ff. At tt it stopped 2.2 ns after HIT rose, inside
+     the fine window, with 0.09 ns steps; at ss and ff 1.9 and 0.6 ns after its window, and the edges
+     of the later pulses lay up to 7 ns from pulse 2's. With the fine period halved the tt run stopped
+     at 2.269 us, before its window. Short steps alone do not carry the run over HIT's edges; a comb's
+     restarts after each corner do, and the limiters were dropped.
+   - A 6.3 us cut with wide combs over all ten pulses measured where HIT switches: pulses 1 to 4 settle
+     (pulse 1's HIT fell 69 to 72 ns after its charge was taken back), and the edges of pulses 5 to 10
+     lay within 0.5 ns of each other at each corner.
+   - Wide combs over pulses 1 to 5; a stop after pulse 5 measures its two delays; every later edge gets a
+     comb from 3 ns before to 6 ns after that delay (0.25 ns corners where HIT rises, 0.5 ns where it
+     falls). 64 of 64 at tt, ss and ff in 28,075, 27,895 and 28,715 points and 16.8, 17.3 and 16.7 min of
+     CPU (four runs on the machine at once). At ff the later edges moved by up to 2.3 ns from pulse 5's
+     over the frame, leaving 0.7 ns of comb before some rising edges. Tightened at tt (every spacing
+     halved, 5 ns largest step) it counted 64 in 26.5 min and 51,218 points.
+
+   The windows now run from 4 ns before to 6 ns after pulse 5's delays, and the deck fails unless each
+   HIT edge of the frame has at least 1 ns of its comb before it and 4 ns after it, where the stops of
+   the second attempt came. Run so at tt, ss and ff (four runs on the machine at once, 2026-12-24), it
+   counted 64 of 64 with every edge inside, in 29,666, 29,428 and 30,257 points and 19.6, 20.0 and 19.3
+   min of CPU; the later edges lay 20.6 to 21.2, 18.1 to 18.7 and 23.7 to 25.6 ns after the charge and
+   39.8 to 41.0, 39.2 to 40.2 and 43.7 to 46.7 ns after its return. Tightened at tt (every spacing
+   halved, 5 ns largest step) it counted 64 with every edge inside, in 30.9 min and 54,327 points.

@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kaipixelcounter.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "kaipixelcounter.toml"
 
-# VCAL pulses as in the channel deck: 2 MHz, up for 250 ns with 1 ns edges; the falling edge is the hit
+# VCAL pulses as in the tester's S-curve procedure (doc/datasheet.rst): 2 MHz, up for 250 ns with 1 ns
+# edges; the falling edge is the hit
 PERIOD = 500e-9
 HIGH = 250e-9
 EDGE = 1e-9

@@ -44,7 +44,8 @@ Figures are from the extracted core in the channel, with the reset's sampled bal
 the row asks for it. They come from `signoff sim signoff/kaipixelcounter.toml` runs on 2026-12-23 on the
 design of commit c28b2b8, which this release keeps: pulse, noise and trim in `make plots` (22:38 to 22:56
 UTC), stability and start-up at 21:35 to 21:48 UTC, firing at 22:01 UTC, the model at 22:27 UTC, the
-channel deck at 20:52 to 21:31 UTC and the quiet deck at 22:40 to 23:05 UTC. The injection and rate_shift
+quiet deck at 22:40 to 23:05 UTC; the channel deck with its present bench on 2026-12-24 at 02:50 to 03:11
+UTC (count 64 at tt, ss and ff). The injection and rate_shift
 rows come from `signoff sim` on commit 878deeb, with the same core. The SEL-swap rows at the crossings come
 from `signoff sim crossings/crossings.toml sel_swap` (doc/crossings.rst), and the flow rows from `signoff
 sim ... flow` on the RTL of commit 52d18a4.
@@ -101,28 +102,34 @@ was the LFSR feedback into a counter's first flop at the fast corner.
 Each whole-channel deck is one run. Its operating point comes from Newton steps alone, with VDDD held at
 0 V and VTH parked 100 mV above VBL. VDDD comes up from 20 to 120 ns with RST_N low, a 450 e- charge at
 600 ns calibrates the threshold, and the run stops at 0.95 us while VTH is moved to that value. Sources
-that load nothing, written by each deck, put breakpoints wherever the logic switches: every 0.5 ns where
-HIT can switch (0.25 ns where it rises in the channel deck), every 1 or 2 ns over the VDDD ramp, and after
-each CLK and SEL edge (and TEST and RST_N edge in the channel deck). Both decks run with chgtol=1e-12, so that the step grows again once
-the bonds' ring after an edge has died down (doc/failures.rst gives every variant tried). CPU time of one
-thread, as each deck prints it through ngspice's `rusage`:
+that load nothing, written by each deck, put breakpoints wherever the logic switches: over the VDDD ramp,
+after each CLK and SEL edge (and TEST and RST_N edge in the channel deck), and where HIT switches. In the
+channel deck each charge is taken back 150 ns after it, so that HIT falls at a steady delay; the windows
+over HIT are wide over pulses 1 to 5, while the frame settles, and the run stops after pulse 5 to place
+one from 4 ns before to 6 ns after each later edge (0.25 ns corners where HIT rises, 0.5 ns where it
+falls). The deck fails unless each HIT edge lies at least 1 ns inside the start of its window and 4 ns
+inside its end. The quiet deck places the windows over its two falling HIT edges from pauses on time.
+Both decks run with chgtol=1e-12, so that the step grows again once the bonds' ring after an edge has
+died down (doc/failures.rst gives every variant tried). CPU time of one thread, as each deck prints it
+through ngspice's `rusage`:
 
 | deck | tt | ss | ff | plan |
 |---|---|---|---|---|
 | channel (34 us frame, 64 pulses, one shifted word), `.ci/run` on commit 50d16bc | 42.3 min, 76,258 points | 41.3 min, 75,141 points | 41.5 min, 78,494 points | 20 min |
-| channel with chgtol and the clock windows, `signoff sim` on c28b2b8's design | 38.0 min, 57,116 points | 37.5 min, 56,744 points | 36.8 min, 57,877 points | 20 min |
-| the same, step control tightened | 68.4 min, 124,725 points | | | |
-| channel, `.ci/run` on a clean clone of commit ff8b731 | 29.3 min, 57,116 points | 28.7 min, 56,744 points | 27.7 min, 57,877 points | 20 min |
+| channel with chgtol and the clock windows, `.ci/run` on a clean clone of commit ff8b731 | 29.3 min, 57,116 points | 28.7 min, 56,744 points | 27.7 min, 57,877 points | 20 min |
+| channel with windows placed from pulse 5, `signoff sim`, four runs at once | 19.6 min, 29,666 points | 20.0 min, 29,428 points | 19.3 min, 30,257 points | 20 min |
+| the same, step control tightened | 30.9 min, 54,327 points | | | |
 | quiet (4.35 us frame, 90 clocks, two self-decaying hits), `signoff sim` | 9.7 min, 12,601 points | 8.4 min, 11,639 points | 10.0 min, 13,526 points | 10 min |
 | the same, step control tightened | 11.1 min, 18,221 points | | | |
 | quiet, `.ci/run` on a clean clone of commit ff8b731 | 7.0 min, 12,601 points | 7.1 min, 11,639 points | 7.1 min, 13,526 points | 10 min |
 
 The same runs give the same time points in `signoff sim` and in `.ci/run`, but a point cost 39 to 40 ms
-in the first, with more work on the machine, against 30 in the second. The channel deck's CPU is missed:
-27.7 to 38.0 min a corner against the plan's 20 min, after the attempts recorded in doc/failures.rst. The
-quiet deck takes 7.0 to 10.0 min against 10 min. `.ci/run` on a clean clone of commit ff8b731 passed in
-33 min (1975 s, 2026-12-23, 23:16 to 23:49 UTC) on 8 cores against about 30 min, set by the channel deck;
-the one before it, on commit 2b51864, took 53 min.
+in `signoff sim` with several runs on the machine against 30 in `.ci/run` on commit ff8b731. With the
+windows placed from pulse 5 the channel deck takes half the time points of the deck before it, and 19.3 to
+20.0 min of CPU a corner in `signoff sim`, against the plan's 20 min. The quiet deck takes 7.0 to 10.0 min
+against 10 min. `.ci/run` on a clean clone of commit ff8b731 passed in 33 min (1975 s, 2026-12-23, 23:16 to
+23:49 UTC) on 8 cores against about 30 min, set by the channel deck; the one before it, on commit 2b51864,
+took 53 min.
 `signoff/pending` lists every open row and figure with its reason.
 
 ## Using it
