@@ -249,7 +249,8 @@ every corner, mainly through the reset's own shot noise and the slow mirror. The
 3.7% below the gain at 450 e- at 1.08 V, because OUT's headroom towards VDDA is short for a 120 mV pulse,
 and up to 3.8% above it at 1.32 V; three changes of the load and cascode bought no range, so the row
 stays open (doc/failures.rst). The
-model's count rate follows Nin exp(-Nin tau) within 6.5% up to Nin = 1/tau at tt (stretch limit 10%).
+model's count rate follows Nin exp(-Nin tau) within 5.3% up to Nin = 0.8/tau at tt and falls 11.3% below
+it at Nin = 1/tau, against the stretch limit of 10% (``.ci/run`` on commit 7130585, tau = 268 ns).
 
 The counter logic passes its self-checking Icarus bench with no failure and no unknown output after reset,
 on the RTL and on the synthesised netlist, and the kit's stock OpenROAD flow routes it with no violation
@@ -300,10 +301,15 @@ Limits of this release
   nodes of the drawn core couple through long tracks. The schematic of the same circuit reads -12 to
   -17 e-.
 - Output range at 1.08 V, as above.
+- Charge of the other sign: SAMPLE stays high while OUT swings below its baseline, so the slow mirror
+  follows a negative excursion. A 132.5 mV VCAL rising edge with OUT at rest drove OUT 44 mV above its
+  baseline 340 ns later at tt, past a 450 e- threshold, and HIT fired with no charge (a cut of the
+  channel deck, doc/failures.rst). Raise VCAL only shortly before a falling edge, as the S-curve
+  procedure does: the channel deck's first pulse, 250 ns high after VCAL rests, counts once.
 - On the former core the injection capacitance at ff and 70 C depended on the time scale of the VCAL step
   (3.09 fF at 100 kHz, 2.12 fF at 1 MHz, 1.83 fF at 10 MHz, the model's characterisation), so the S-curve's
   charge calibration at that corner holds for the 2 MHz pulse train only. It was not measured again on
   the present core.
-- The channel deck took 27.7 to 29.3 min of CPU a corner in ``.ci/run`` on commit ff8b731 against the
-  plan's 20 min, and 19.3 to 20.0 min in ``signoff sim`` with its windows placed from pulse 5's HIT edges
-  (2026-12-24); the quiet deck takes 7.0 to 7.1 min against 10 min.
+- The channel deck takes 20.7 to 21.5 min of CPU a corner in ``.ci/run`` on commit 7130585 against the
+  plan's 20 min, with its windows placed from pulse 5's HIT edges; the quiet deck 8.3 to 8.5 min against
+  10 min.

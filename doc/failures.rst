@@ -640,4 +640,16 @@ Whole-channel CPU: windows where HIT switches
    counted 64 of 64 with every edge inside, in 29,666, 29,428 and 30,257 points and 19.6, 20.0 and 19.3
    min of CPU; the later edges lay 20.6 to 21.2, 18.1 to 18.7 and 23.7 to 25.6 ns after the charge and
    39.8 to 41.0, 39.2 to 40.2 and 43.7 to 46.7 ns after its return. Tightened at tt (every spacing
-   halved, 5 ns largest step) it counted 64 with every edge inside, in 30.9 min and 54,327 points.
+   halved, 5 ns largest step) it counted 64 with every edge inside, in 30.9 min and 54,327 points. In
+   ``.ci/run`` on a clean clone of commit 7130585 the same points took 20.7, 21.5 and 20.8 min, about 42
+   ms a point against 30 ms in the run on commit ff8b731; the points left lie where the logic switches,
+   which may cost more Newton iterations a point (not counted).
+
+   A fifth attempt measured pulses 5, 25 and 45 and placed each next 20 pulses' windows from 3 ns before to
+   6 ns after their delays, with the windows of pulses 1 to 5 narrowed to where their edges had come. At
+   ff the rising edges moved by 1.8 ns between pulses 5 and 25 and by 0.2 ns after it. The run counted 64
+   at tt in 27,121 points and 19.3 min, but at ff one HIT edge lay outside the covered part of its window
+   and the deck failed, and at ss the run stopped with a time step too small 3.6 ns after SEL rose at
+   33.6 us, inside SEL's 0.5 ns comb, where the counters' modes change after SEL's seven delay cells.
+   That variant was dropped; the deck keeps the windows from pulse 5, which ran through SEL at every
+   corner, tightened at tt and in ``.ci/run``.

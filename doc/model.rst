@@ -167,9 +167,11 @@ few mV high when the falling edge injects the hit 250 ns later. The noise of the
 below the ENC estimate.
 
 The count rate bench (``benches/rate.py``) takes the dead time as the time over threshold of a single
-1656 e- pulse, 267.8 ns at tt, and sends 3000 Poisson arrivals at each of 0.1 to 1.0 times 1/tau. The counted
-rate lies within 6.5% of Nin*exp(-Nin*tau) (``signoff sim ... rate --corner tt``, commit da5245f), and
-above it from 0.4/tau on.
+1656 e- pulse, 267.8 ns at tt, and sends 3000 Poisson arrivals at each of 0.1 to 1.0 times 1/tau. On the
+model of commit da5245f the counted rate lay within 6.5% of Nin*exp(-Nin*tau) (``signoff sim ... rate
+--corner tt``), and above it from 0.4/tau on. On the present model, characterised on the extracted core
+with the sampled balance, it lies within 5.3% up to 0.8/tau and 11.3% below the law at 1/tau (tau = 268.1
+ns, ``.ci/run`` on commit 7130585), against the stretch limit of 10%. The cause was not looked for.
 
 Limits of the model
 -------------------

@@ -74,7 +74,7 @@ sim ... flow` on the RTL of commit 52d18a4.
 | 1656 e- gain over 450 e- gain (reported) | | 0.963 to 0.994 at 1.08 V, 0.996 to 1.038 at 1.32 V | open |
 | model charge gain against the extracted core, at 1656 e- | within 5% | 2.53, 3.92 and 1.96% at tt, ss and ff | met in `signoff sim` |
 | discriminator hysteresis (project row) | at least 10 mV | 12.7, 11.1 and 14.8 mV at tt, ss and ff | met in `signoff sim` |
-| model count rate against Nin*exp(-Nin*tau), stretch | within 10% | 6.5% at tt | met in `signoff sim` |
+| model count rate against Nin*exp(-Nin*tau), stretch | within 10% | 11.3% at tt, at Nin = 1/tau (counted below the law); within 5.3% up to 0.8/tau | missed, stretch (`.ci/run` on commit 7130585) |
 | S-curve on the model, threshold and noise (reported) | | 402 and 63 e- at tt, 385 and 56 e- at ss, 430 and 67 e- at ff | |
 | stock OpenROAD flow, route violations | exactly 0 | 0 | met in `signoff sim` |
 | setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.141 and 0.235 ns | met in `signoff sim` |
@@ -119,17 +119,20 @@ through ngspice's `rusage`:
 | channel with chgtol and the clock windows, `.ci/run` on a clean clone of commit ff8b731 | 29.3 min, 57,116 points | 28.7 min, 56,744 points | 27.7 min, 57,877 points | 20 min |
 | channel with windows placed from pulse 5, `signoff sim`, four runs at once | 19.6 min, 29,666 points | 20.0 min, 29,428 points | 19.3 min, 30,257 points | 20 min |
 | the same, step control tightened | 30.9 min, 54,327 points | | | |
+| the same, `.ci/run` on a clean clone of commit 7130585 | 20.7 min, 29,666 points | 21.5 min, 29,428 points | 20.8 min, 30,257 points | 20 min |
 | quiet (4.35 us frame, 90 clocks, two self-decaying hits), `signoff sim` | 9.7 min, 12,601 points | 8.4 min, 11,639 points | 10.0 min, 13,526 points | 10 min |
 | the same, step control tightened | 11.1 min, 18,221 points | | | |
 | quiet, `.ci/run` on a clean clone of commit ff8b731 | 7.0 min, 12,601 points | 7.1 min, 11,639 points | 7.1 min, 13,526 points | 10 min |
+| quiet, `.ci/run` on a clean clone of commit 7130585 | 8.5 min, 12,601 points | 8.3 min, 11,639 points | 8.5 min, 13,526 points | 10 min |
 
-The same runs give the same time points in `signoff sim` and in `.ci/run`, but a point cost 39 to 40 ms
-in `signoff sim` with several runs on the machine against 30 in `.ci/run` on commit ff8b731. With the
-windows placed from pulse 5 the channel deck takes half the time points of the deck before it, and 19.3 to
-20.0 min of CPU a corner in `signoff sim`, against the plan's 20 min. The quiet deck takes 7.0 to 10.0 min
-against 10 min. `.ci/run` on a clean clone of commit ff8b731 passed in 33 min (1975 s, 2026-12-23, 23:16 to
-23:49 UTC) on 8 cores against about 30 min, set by the channel deck; the one before it, on commit 2b51864,
-took 53 min.
+The same runs give the same time points in `signoff sim` and in `.ci/run`, but what a point costs moves
+with the machine's load and with where the points lie: 30 ms in `.ci/run` on commit ff8b731, 39 to 40 ms
+in `signoff sim` with several runs on the machine, and 42 ms in `.ci/run` on commit 7130585. With the windows placed from pulse 5 the channel deck
+takes half the time points of the deck before it, and 19.3 to 21.5 min of CPU a corner, against the
+plan's 20 min: still missed by up to 1.5 min in `.ci/run`, after the attempts recorded in
+doc/failures.rst. The quiet deck takes 7.0 to 10.0 min against 10 min. `.ci/run` on a clean clone of
+commit 7130585 passed in 28 min (1664 s, 2026-12-24, 03:24 to 03:52 UTC) on 8 cores, within the plan's
+30 min; the one on commit ff8b731 took 33 min and the one on commit 2b51864 53 min.
 `signoff/pending` lists every open row and figure with its reason.
 
 ## Using it
