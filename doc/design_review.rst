@@ -315,5 +315,5 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
        57,116 to 57,877 points. The channel deck now takes each charge back 150 ns after it and places a
        10 ns window over each HIT edge of pulses 6 to 64 from pulse 5's delays: 64 of 64 at tt, ss and ff
        in 29,428 to 30,257 points, 19.3 to 20.0 min in ``signoff sim`` with four runs at once and 20.7 to
-       21.5 min in ``.ci/run`` on commit 7130585, against 20 min; the channel deck's CPU stays missed by up
-       to 1.5 min (doc/failures.rst).
+       21.5 min in ``.ci/run`` on commit 7130585 (21.0 to 22.0 min in the one on commit 9ffd11f), against
+       20 min; the channel deck's CPU stays missed by up to 2 min (doc/failures.rst).
