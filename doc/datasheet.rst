@@ -310,6 +310,6 @@ Limits of this release
   (3.09 fF at 100 kHz, 2.12 fF at 1 MHz, 1.83 fF at 10 MHz, the model's characterisation), so the S-curve's
   charge calibration at that corner holds for the 2 MHz pulse train only. It was not measured again on
   the present core.
-- The channel deck takes 20.7 to 21.5 min of CPU a corner in ``.ci/run`` on commit 7130585 against the
-  plan's 20 min, with its windows placed from pulse 5's HIT edges; the quiet deck 8.3 to 8.5 min against
-  10 min.
+- The channel deck takes 20.7 to 22.6 min of CPU a corner in ``.ci/run`` on commits 7130585 and 8b581e0
+  against the plan's 20 min, with its windows placed from pulse 5's HIT edges; the quiet deck 8.3 to 10.2
+  min against 10 min.

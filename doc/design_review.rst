@@ -259,9 +259,9 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
      - Windows of short steps only where HIT can switch, one shifted word in the channel deck, four in the
        quiet deck.
      - ``.ci/run`` prints its time; each whole-channel bench prints its CPU time through signoff
-     - Met: ``.ci/run`` on a clean clone of commit 7130585 passed in 28 min (1664 s) on 8 cores against
-       about 30 min, after 33 min on commit ff8b731 and 53 min on commit 2b51864, set by the channel deck
-       (see R4-4).
+     - At the limit: ``.ci/run`` on a clean clone passed in 28 min (1664 s) on commit 7130585 and in 31 min
+       (1856 s) on commit 8b581e0, with the same decks, against about 30 min, after 33 min on commit ff8b731
+       and 53 min on commit 2b51864; the channel deck sets it (see R4-4).
    * - R4-1
      - Hits of one sign pull the baseline down with the count rate: under 40 hits of 1656 e- at 2 MHz a
        450 e- probe read 151, 141 and 177 e- of threshold above a 450 e- reference at tt, ss and ff, since the slow mirror settles
@@ -315,5 +315,5 @@ loads. The short benches were run by ``signoff sim`` at tt, ss and ff at 00:25 t
        57,116 to 57,877 points. The channel deck now takes each charge back 150 ns after it and places a
        10 ns window over each HIT edge of pulses 6 to 64 from pulse 5's delays: 64 of 64 at tt, ss and ff
        in 29,428 to 30,257 points, 19.3 to 20.0 min in ``signoff sim`` with four runs at once and 20.7 to
-       21.5 min in ``.ci/run`` on commit 7130585 (21.0 to 22.0 min in the one on commit 9ffd11f), against
-       20 min; the channel deck's CPU stays missed by up to 2 min (doc/failures.rst).
+       21.5 min in ``.ci/run`` on commit 7130585 (21.0 to 22.6 min in the ones on commits 9ffd11f and
+       8b581e0), against 20 min; the channel deck's CPU stays missed by up to 2.6 min (doc/failures.rst).

@@ -129,11 +129,13 @@ The same runs give the same time points in `signoff sim` and in `.ci/run`, but w
 from run to run: 30 ms in `.ci/run` on commit ff8b731, 39 to 40 ms in `signoff sim` with several runs on
 the machine, and 42 ms in `.ci/run` on commit 7130585. With the windows placed from pulse 5 the channel
 deck takes half the time points of the deck before it, and 19.3 to 21.5 min of CPU a corner, against the
-plan's 20 min: still missed in `.ci/run`, where it took up to 21.5 min on commit 7130585 and 21.0 to 22.0
-min on commit 9ffd11f, after the attempts recorded in doc/failures.rst. The quiet deck takes 7.0 to 10.0
-min against 10 min. `.ci/run` on a clean clone of commit 7130585 passed in 28 min (1664 s, 2026-12-24,
-03:24 to 03:52 UTC) on 8 cores, within the plan's 30 min; the one on commit ff8b731 took 33 min and the
-one on commit 2b51864 53 min. The model's count-rate stretch row is printed by `signoff run` as a note
+plan's 20 min: still missed in `.ci/run`, where it took up to 21.5 min on commit 7130585, 21.0 to 22.0
+min on commit 9ffd11f and 22.1 to 22.6 min on commit 8b581e0, after the attempts recorded in
+doc/failures.rst. The quiet deck takes 7.0 to 10.0 min against 10 min, and 9.7 to 10.2 min in `.ci/run`
+on commit 8b581e0, with the same points as before. `.ci/run` on a clean clone passed in 28 min (1664 s,
+2026-12-24, 03:24 to 03:52 UTC) on commit 7130585 and in 31 min (1856 s, 04:48 to 05:19 UTC) on commit
+8b581e0, with the same decks, against the plan's 30 min; the one on commit ff8b731 took 33 min and the one
+on commit 2b51864 53 min. The model's count-rate stretch row is printed by `signoff run` as a note
 and gates nothing, so it stands in the results table and not in pending.
 `signoff/pending` lists every open row and figure with its reason.
 
