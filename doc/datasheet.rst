@@ -44,7 +44,8 @@ IN                                  sensor input
 IBIAS                               bias current, 1 uA into the pin
 IKRUM                               reset current, 3 nA drawn out of the pin
 VBL                                 baseline, 0.6 V
-VTH                                 global threshold, about 31 mV above VBL for 450 e-
+VTH                                 global threshold, about 31 mV above VBL, the peak of a 450 e- pulse,
+                                    where the smallest charge that fires is 477 to 492 e-
 VCAL                                injection line, rests at 0 V, the falling edge injects
 TEST                                connects the injection capacitor to VCAL while high
 CLK                                 shift clock, up to 50 MHz
@@ -177,7 +178,7 @@ this design keeps, and the model's count rate from commit da5245f.
      - 0
      - counts
      - met
-   * - threshold margin left while the other counter shifts
+   * - threshold margin left while the other counter shifts, VTH at a 450 e- pulse's peak
      - 376
      - 404
      - 342
@@ -281,15 +282,21 @@ reading the count after each step. The injected charge is VCAL times Cinj, 12.50
 13.31 e-/mV at ss and 11.96 e-/mV at ff (``injection`` bench, IN held at its operating level and OUT at
 VBL). An error function fitted to the hit fraction gives the threshold
 (its 50% point) and the noise (its sigma). On the model, ``python -m kaipixelcounter.scurve --vcal
-0.010:0.100:0.001 --pulses 100 --corner ss`` does the same. Note that the 50% point of a VCAL S-curve lies
-20 to 56 e- below the static threshold that a sensor charge sees, because each pulse's rising edge leaves
-OUT above its baseline when the falling edge injects 250 ns later.
+0.010:0.100:0.001 --pulses 100 --corner ss`` does the same. Note that with VTH at the peak of a 450 e-
+pulse the 50% point of the model's VCAL S-curve lies 20 to 65 e- below 450 e- (402, 385 and 430 e- at tt,
+ss and ff, ``make plots`` on commit c28b2b8), because each pulse's rising edge leaves OUT above its
+baseline when the falling edge injects 250 ns later. That after-effect grows with VCAL, so at a threshold
+well above 450 e- the 50% point lies further below it than these figures. The offset was not measured on
+the transistors.
 
 Trim. Measure each pixel's threshold at code 16 (after reset), then turn the thresholds into codes with
 ``python -m kaipixelcounter.trim FILE --step STEP``, where STEP is the measured trim step in e- (about 25
 e-) and FILE holds one threshold a line. Codes beyond 0 to 31 are clamped and flagged. Write the codes with
 CFG high, 5 bits a pixel, the code of the pixel nearest SOUT first, and read back the codes of the former
-pass on SOUT at the same time. In the fixed-seed mismatch run the trimmed spread is 6.9 to 7.3 e- rms.
+pass on SOUT at the same time. In the fixed-seed mismatch run the trimmed spread is 6.9 to 7.3 e- rms
+with each pixel's code found by measuring it at the codes around its target and keeping the nearest (the
+trim bench's search). One step for every pixel, as above, leaves a somewhat larger spread, because the
+steps of the binary-weighted DAC are not all equal; that spread was not run on these samples.
 
 Limits of this release
 ----------------------

@@ -62,7 +62,7 @@ sim ... flow` on the RTL of commit 52d18a4.
 | 64 counts after 64 pulses, tt and every corner | exactly 64 | 64 at tt, ss and ff | met |
 | no false hits while the other counter shifts | 0 counts | 0 at tt, ss and ff, with a self-decaying 1656 e- hit and a near-threshold hit counted once each | met |
 | analog power at tt | at most 20 uW | 15.9 uW | met |
-| threshold dispersion after trim, 30 samples | at most 35 e- rms | 6.9 to 7.3 e- at tt, ss and ff (30 of 30 samples each) | met |
+| threshold dispersion after trim, 30 samples | at most 35 e- rms | 6.9 to 7.3 e- at tt, ss and ff (30 of 30 samples each), each sample at the nearest of the codes measured on it | met |
 | threshold dispersion before trim (reported) | | 58.2 to 65.1 e- at tt, ss and ff | |
 | baseline less VBL (project row) | within 5 mV | 0.33 to 2.4 mV below VBL | met |
 | Krummenacher tail and reset headroom (project row) | at least 100 mV | 141.8 mV and 422.5 mV at worst | met |
@@ -83,14 +83,15 @@ sim ... flow` on the RTL of commit 52d18a4.
 | unknown outputs after reset, Icarus | 0 | 0 on the RTL and the netlist, zero and timed cell delays | met in `signoff sim` |
 
 The ENC is referred to the charge gain at 450 e-, the threshold, which is what an S-curve there measures.
-The discriminator fires 17.5 to 23.5 ns after OUT crosses VTH at 1656 e-, and the smallest charge that fires
-at the calibrated VTH is 477 to 492 e- (`firing` bench), so an S-curve finds its 50% point above the static
-threshold that the trim search trims. The quiet deck sends a 1656 e- hit and a near-threshold hit (the
-smallest firing charge plus 20 e-) while the other counter shifts, both left to the reset's own decay,
-and each must count exactly once. It reads chip ground within 3.9 to 7.8 mV of bench ground and OUT within
-8.1 to 11.4 mV of its baseline outside the hits, mostly the real hit's undershoot, and the least of VTH
-minus OUT over the shifting window leaves 342 to 404 e- of the 450 e- threshold. Run with its step control
-tightened at tt, it counts the same and leaves 377 e- against 376 e- (doc/failures.rst).
+The discriminator fires 17.5 to 23.5 ns after OUT crosses VTH at 1656 e-, and the smallest charge that
+fires at the calibrated VTH is 477 to 492 e- (`firing` bench), so an S-curve of sensor charge finds its
+50% point above the static threshold that the trim search trims. The quiet deck sends a 1656 e- hit and a
+near-threshold hit (the smallest firing charge plus 20 e-) while the other counter shifts, both left to
+the reset's own decay, and each must count exactly once. It reads chip ground within 3.9 to 7.8 mV of
+bench ground and OUT within 8.1 to 11.4 mV of its baseline outside the hits, mostly the real hit's
+undershoot, and the least of VTH minus OUT over the shifting window leaves 342 to 404 e- of the threshold,
+measured from VTH set at the peak of a 450 e- pulse. Run with its step control tightened at tt, it counts
+the same and leaves 377 e- against 376 e- (doc/failures.rst).
 
 The flow and logic-bench rows come from `signoff sim signoff/kaipixelcounter.toml flow logic` on the RTL
 of commit 52d18a4, with the trim register (2026-12-23, 12:25 UTC). The routed block is timed at the flow's
@@ -204,7 +205,7 @@ whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff
 | IBIAS | bias current, 1 uA into the pin | current source with 100 GOhm and 1 pF at the pin |
 | IKRUM | reset current, 3 nA drawn out of the pin | current source with 100 GOhm and 1 pF at the pin |
 | VBL | baseline, 0.6 V | 1 kOhm source |
-| VTH | global threshold | 1 kOhm source, parked at 0.7 V through the operating point, then set at each corner from a 450 e- sensor pulse |
+| VTH | global threshold | 1 kOhm source, parked at 0.7 V through the operating point, then set at each corner to the peak of a 450 e- sensor pulse |
 | VCAL | injection step, rests at 0 V, 132.5 mV for 1656 e- | 50 Ohm, 1 ns edges |
 | TEST, CLK, SEL, CFG, RST_N, SIN | logic inputs on VDDD | 100 Ohm, 0.2 ns edges, CLK up to 50 MHz |
 | SOUT | serial output, most significant bit first | next pixel's input (a stdcell buffer) and 20 fF |
